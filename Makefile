@@ -1,0 +1,36 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all test pytest signoff histogram averaging clean
+
+all: encoder-cosim encoder-netlist
+
+include mk/encoder.mk
+
+# TESTS
+test: all pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@status=0; for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		$(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
+
+# CONVERTER AT TYPICAL
+histogram: all
+	$(SIGNOFF) sim signoff/murflash.toml ramp sine --corner tt
+	@for bench in ramp sine; do \
+		echo "== $$bench at tt"; \
+		SIGNOFF_DIR=build/signoff/murflash.sim.ramp+sine/spec/$$bench/tt $(PYTHON) -m murflash.measure $$bench; \
+	done
+
+# ARRAY SIZING
+averaging:
+	$(PYTHON) -m murflash.averaging
+
+clean:
+	rm -rf build

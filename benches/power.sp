@@ -1,0 +1,57 @@
+power: whole converter with the encoder's cell netlist, sine near 140 MHz, 40 cycles
+.param vdd=1.8 vddd=1.8
+.param cm=1.25 refh=1.5625 refl=0.9375
+.param period=3.3333n cycles=59 record=128 amplitude=0.86 start=10n
+.param fin={cycles/(record*period)} measured=40 stop={start+measured*period}
+
+.include $ROOT/cells/adc.spice
+.include $ROOT/build/encoder/encoder_cells.spice
+
+* SUPPLIES AND REFERENCES
+Vdda vdda 0 {vdd}
+Vddd vddd 0 {vddd}
+Vcm vcm 0 {cm}
+Vrefh vrefh 0 {refh}
+Vrefl vrefl 0 {refl}
+Vpd pd 0 0
+Vrst rst_n 0 PWL(0 0 2n 0 2.05n {vddd})
+
+* CLOCK, 50 OHM SOURCE
+Vclk clksrc 0 PULSE(0 {vdd} 0 50p 50p {period/2-50p} {period})
+Rclk clksrc clk 50
+
+* CONVERTER
+Xadc vinp vinn vcm vrefh vrefl clk pd t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 clk_dig vdda vddd 0 adc_analog
+Xenc rst_n clk_dig t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 code0 code1 code2 code3 code4 vddd 0 encoder_net
+
+* INPUT, 59 CYCLES IN 128 SAMPLES, 50 OHM PER SIDE
+Vinp inp 0 SIN(0.9 {amplitude/2} {fin})
+Vinn inn 0 SIN(0.9 {-amplitude/2} {fin})
+Rinp inp vinp 50
+Rinn inn vinn 50
+
+.tran 100p {stop}
+
+* POWER FROM EVERY SUPPLY, REFERENCE AND COMMON-MODE PIN
+* The sources are DC, so each power is its voltage times its mean current
+.meas tran i_vdda avg i(vdda) from={start} to={stop}
+.meas tran i_vddd avg i(vddd) from={start} to={stop}
+.meas tran i_refh avg i(vrefh) from={start} to={stop}
+.meas tran i_refl avg i(vrefl) from={start} to={stop}
+.meas tran i_vcm avg i(vcm) from={start} to={stop}
+.meas tran p_vdda param='-vdd*i_vdda'
+.meas tran p_vddd param='-vddd*i_vddd'
+.meas tran p_refh param='-refh*i_refh'
+.meas tran p_refl param='-refl*i_refl'
+.meas tran p_vcm param='-cm*i_vcm'
+.meas tran total_mw param='(p_vdda+p_vddd+p_refh+p_refl+p_vcm)*1e3'
+.meas tran vdda_mw param='p_vdda*1e3'
+.meas tran vddd_mw param='p_vddd*1e3'
+
+.control
+set num_threads=1
+save i(vdda) i(vddd) i(vrefh) i(vrefl) i(vcm)
+run
+rusage totaltime
+.endc
+.end

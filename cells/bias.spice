@@ -1,0 +1,51 @@
+.subckt bias pd nbias vdda vss
+
+* POWER-DOWN CONTROL
+XMpdn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
+XMpdp pdb pd vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum inverter
+
+* BOOST PULSE
+XRdel pdb slow vss sky130_fd_pr__res_high_po w=0.35 l=140 $ about 150 kohm, so the boost lasts 10 to 20 ns
+XCdel slow vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ about 160 fF
+XMsn slowb slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long to limit crowbar on the slow edge
+XMsp slowb slow vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long to limit crowbar on the slow edge
+XMdn pddb slowb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
+XMdp pddb slowb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum inverter
+XMon1 boost pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ NOR of pd and delayed pdb
+XMon2 boost pddb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ NOR of pd and delayed pdb
+XMop1 norm pd vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ stacked pull-up, twice the inverter
+XMop2 boost pddb norm vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ stacked pull-up, twice the inverter
+
+* BETA MULTIPLIER
+XMn1 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ tail current density, L of the tails
+XMn2 pgate ngate rdeg vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ K = 4
+XRdeg rdeg vss vss sky130_fd_pr__res_high_po w=0.69 l=12.1 $ sets 40 uA in a tail at typical
+XMp1 ngate pgate vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 3 of 16 output fingers
+XMp2 pgate pgate vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 3 of 16 output fingers
+
+* START-UP
+XMs1 pgate kick sut vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pulls pgate low with about twice the core current
+XMs2 sut pdb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cuts the kick path in power-down
+XMs3 kick ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ends the kick once the loop conducts
+XMs4 kick pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ arms the kick in power-down
+XCs kick vdda sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ lifts kick with a supply ramp
+
+* POWER-DOWN SWITCHES
+XMq1 pgate pdb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens the loop
+XMq2 ngate pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens the loop
+XMq3 nbias pd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ empties 2 pF of tail gates in a few ns
+
+* NBIAS OUTPUT
+XMp3 nbias pgate vdda vdda sky130_fd_pr__pfet_01v8 w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 16 fingers, 105 uA
+XMn3 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two tail units
+
+* BOOST SLICES
+XMb1 bsw ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a quarter of the output branch, small to spare ngate
+XMb2 bdiode boost bsw vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ enable on the drain side, which disturbs ngate least
+XMb3 bdiode bdiode vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ short, so its own node settles in under a ns
+XMb4 nbias bdiode vdda vdda sky130_fd_pr__pfet_01v8 w=52 l=0.25 ad=15.08 as=15.08 pd=104.58 ps=104.58 $ three output slices, trimmed for the drain voltages of the copy
+XMb5 bdiode boost vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the slices off
+XMn4 nbias nbias bsrc vss sky130_fd_pr__nfet_01v8 w=28 l=0.5 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ three output diodes, widened for the drop across the switch
+XMn5 bsrc boost vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ switched at the source, where it has full gate drive
+
+.ends bias

@@ -1,0 +1,91 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn. Each line below is a fault that a reviewer showed with a worked case, the fix that went into the design, and the run that now covers it. Severity is the reviewer's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The T/H inverts, so with straight wiring a positive input of 0.5 V gave code 3 instead of 28. A histogram counts codes and cannot see it.
+     - high
+     - The held outputs cross into the array (vinp's capacitor drives vhn). The sense is stated in the ports table of the README.
+     - ramp bench: ``code_error_max`` against a fitted ideal quantiser, and ``code_quarter_fs`` (a quarter of full scale must give code 24 within one)
+   * - R2
+     - Preamp2 was sized from the averaged array unit divided by A1 squared, so it added 2.9 mV referred to the input against a 1.5 mV share, and endpoint DNL missed 0.5 LSB in a 6-seed run.
+     - high
+     - Eq. (4) of the Lin, Chang and Liu paper applied stage by stage, so every stage adds the same referred offset. The averaging calculation prints each stage's gate area (array 9.75 um2, preamp2 4.5 um2).
+     - ``make averaging`` and tests/test_averaging.py; thresholds bench (dnl, inl) over 6 seeds at 4 corners
+   * - R3
+     - With every tail off, each StrongARM sees zero input and an SR latch can rest at mid-rail, about 1.2 mA over 62 gates against a 10 uA limit.
+     - high
+     - pd resets every SR latch, and the clock is stopped low so that every StrongARM sits in precharge.
+     - powerdown bench at ff_hot, current from a transient
+   * - R4
+     - A serial bisection of 31 thresholds through one shared input cost about 20 CPU-minutes a sample.
+     - high
+     - A DC sweep of the array and preamp2 gives each zero crossing and the gain, and the 31 latches are bisected in parallel, each from its own source through preamp2's output resistance.
+     - thresholds bench, CPU time in the README
+   * - R5
+     - 75 runs of the whole converter would take CI to 145 minutes.
+     - high
+     - The thresholds method above, short benches for faults, and a CPU time recorded for every bench.
+     - .ci/run prints its wall time; bench table in the README
+   * - R6
+     - Switch charge moves the floating top node in hold, so the held common mode rose 80 to 105 mV and each pair lost half its gm at threshold.
+     - high
+     - Half-size dummies and an N/P charge balance on the input switches; held common mode within 30 mV of vcm.
+     - tha bench prints the held common mode at both ends and the middle of the range
+   * - R7
+     - At 1.62 V both halves of the input gate are weak near 0.9 V, giving 466 ohm at the low end, a full scale 0.57 LSB short and HD3 of -35.5 dBc.
+     - medium
+     - Switches sized at ss_cold over the whole range, lvt devices allowed, input common mode chosen for the switch.
+     - tha bench at ss_cold: ``hd3_dbc`` at 138 MHz and ``fs_err_lsb`` with a 50 ohm source
+   * - R8
+     - Flop, majority, AND-OR and three XOR levels took about 3.0 ns at the slow corner against a 2.5 ns period.
+     - medium
+     - Gray code is registered before the binary conversion; the binding slack is timed at 3.33 ns and the 2.5 ns slack is reported as a further figure.
+     - flow bench (setup, hold, routing)
+   * - R9
+     - 50 uA from a 0.3 mW bias needed 53 ns to charge 3.7 pF of tail gates at ss_cold, over the 60 ns share.
+     - medium
+     - A boost branch for a short time after pd falls, tails at L = 0.5 um.
+     - bias bench with its real nbias load; wakeup bench at every corner
+   * - R10
+     - With VDDA at 1.62 V and VDDD at 1.98 V, PMOS gates sit 0.36 V short of their rail, drawing 12 to 120 uA over 62 gates.
+     - medium
+     - Everything but the encoder runs on VDDA, with level shifters on pd, t[30:0] and clk_dig.
+     - make target with VDDA and VDDD apart (not built yet, listed in signoff/pending)
+   * - R11
+     - Through d_cosim the encoder draws no supply current, so power figures would leave it out.
+     - medium
+     - The power and powerdown benches run the encoder as its Yosys netlist on the kit's cell SPICE.
+     - power and powerdown benches
+
+A second reading of the plan, without simulation, added two cases about the model. Both hold for the plan as written, and both wait for the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - The model would take its thresholds from DC block runs and be judged against DC block runs, so preamp settling reaches no row. A transient of the array and preamp2 at tt (ideal held step to threshold 28, read 1.53 ns later) left preamp2 54 mV short of its final output, about 0.24 LSB of outward threshold shift.
+     - high
+     - model_thresholds is to be judged against thresholds of the clocked converter at 300 MS/s, resolved to 0.05 LSB, and the model takes preamp settling from same-corner block runs.
+     - model item in signoff/pending (not built yet)
+   * - R13
+     - The SNDR row would see only the array's thresholds with no mismatch, leaving out preamp2 and the latch, about 64 % of the offset variance.
+     - high
+     - The model takes the complete thresholds (array, preamp2 and latch) of every fixed-seed sample from the thresholds testbench at the same corner and reports the lowest SNDR.
+     - model item in signoff/pending (not built yet)

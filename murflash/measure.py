@@ -1,0 +1,235 @@
+"""Converter figures from testbench waveforms: codes, histograms, linearity, supply rejection, wake time."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from murflash import spectrum
+
+BITS = 5
+CODES = 2 ** BITS
+LATENCY = 3                 # clk_dig cycles from sample to registered code
+FULL_SCALE_INPUT = 1.0 / 0.64  # differential Vpp at the pins: 1 Vpp at the array over the T/H gain with the array as its load
+
+
+class MeasureError(Exception):
+    pass
+
+
+# WAVEFORMS
+
+def read_table(path, columns):
+    """A wrdata file with one time column, as a (time, {name: values}) pair."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path} is not a table of numbers: {error}") from None
+    if data.shape[0] < 2 or data.shape[1] != len(columns) + 1:
+        raise MeasureError(f"{path} has {data.shape[1]} columns and {data.shape[0]} rows, not {len(columns) + 1} columns")
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path} holds non-finite values or time runs backwards")
+    return data[:, 0], {name: data[:, index + 1] for index, name in enumerate(columns)}
+
+
+def crossings(time, signal, level, rising):
+    """Times at which signal crosses level in one direction, by linear interpolation."""
+    above = signal > level
+    edges = np.flatnonzero(above[1:] & ~above[:-1]) if rising else np.flatnonzero(~above[1:] & above[:-1])
+    first, second = signal[edges], signal[edges + 1]
+    return time[edges] + (level - first) / (second - first) * (time[edges + 1] - time[edges])
+
+
+def codes_at(time, bits, instants, high):
+    """The binary code of the bit waveforms (LSB first) at each instant."""
+    words = np.zeros(len(instants), dtype=int)
+    for weight, bit in enumerate(bits):
+        words += (np.interp(instants, time, bit) > high / 2).astype(int) << weight
+    return words
+
+
+def sampled_codes(time, columns, clock_high, start=0.0):
+    """Input at each sampling edge of clk and the code that the encoder gives for it."""
+    edges = crossings(time, columns["clk"], clock_high / 2, rising=False)
+    edges = edges[edges >= start]
+    if len(edges) < LATENCY + 2:
+        raise MeasureError(f"only {len(edges)} sampling edges of clk after {start * 1e9:g} ns")
+    period = float(np.median(np.diff(edges)))
+    count = len(edges) - LATENCY - 1
+    inputs = np.interp(edges[:count], time, columns["vid"])
+    read = edges[LATENCY:LATENCY + count] + period / 2
+    bits = [columns[f"code{bit}"] for bit in range(BITS)]
+    return inputs, codes_at(time, bits, read, float(np.median(columns["vddd_level"]))), read
+
+
+# CODE STATISTICS
+
+def histogram(codes):
+    codes = np.asarray(codes)
+    if codes.size == 0 or codes.min() < 0 or codes.max() >= CODES:
+        raise MeasureError("codes must be a non-empty list of values from 0 to 31")
+    return np.bincount(codes, minlength=CODES)
+
+
+def missing_codes(codes):
+    return int(np.sum(histogram(codes) == 0))
+
+
+def code_error(inputs, codes):
+    """Largest |code - ideal code| for a slowly rising input, with the ideal quantiser fitted to the end transitions."""
+    inputs, codes = np.asarray(inputs, float), np.asarray(codes)
+    if inputs.size != codes.size or inputs.size < CODES:
+        raise MeasureError("code error needs one input for each code, and at least 32 of them")
+    order = np.argsort(inputs)
+    inputs, codes = inputs[order], codes[order]
+    above_first = np.flatnonzero(codes >= 1)
+    above_last = np.flatnonzero(codes >= CODES - 1)
+    if not above_first.size or not above_last.size:
+        return float(CODES - 1)
+    first, last = (np.mean(inputs[max(index - 1, 0):index + 1]) for index in (above_first[0], above_last[0]))
+    step = (last - first) / (CODES - 2)
+    if step <= 0:
+        return float(CODES - 1)
+    ideal = np.clip(np.floor((inputs - first) / step + 1e-9) + 1, 0, CODES - 1)
+    return float(np.max(np.abs(codes - ideal)))
+
+
+def code_near(inputs, codes, value):
+    return int(np.asarray(codes)[np.argmin(np.abs(np.asarray(inputs) - value))])
+
+
+# LINEARITY FROM THRESHOLDS
+
+def endpoint_linearity(thresholds):
+    """(DNL, INL) in endpoint-fit LSB for 31 rising thresholds."""
+    thresholds = np.asarray(thresholds, float)
+    if thresholds.shape != (CODES - 1,) or not np.all(np.isfinite(thresholds)):
+        raise MeasureError(f"linearity needs {CODES - 1} finite thresholds")
+    lsb = (thresholds[-1] - thresholds[0]) / (CODES - 2)
+    if lsb <= 0:
+        raise MeasureError("thresholds fall from first to last, so the sense is inverted")
+    dnl = np.diff(thresholds) / lsb - 1
+    inl = (thresholds - thresholds[0]) / lsb - np.arange(CODES - 1)
+    return dnl, inl
+
+
+def worst(values):
+    values = np.asarray(values, float)
+    return float(values[np.argmax(np.abs(values))])
+
+
+# SUPPLY REJECTION AND WAKE-UP
+
+def psr_db(supply_to_output, input_to_output):
+    """Rejection of the supply path against the signal path, both as complex gains to the same output."""
+    supply, signal = abs(complex(supply_to_output)), abs(complex(input_to_output))
+    if signal == 0:
+        raise MeasureError("the signal path has no gain")
+    if supply == 0:
+        raise MeasureError("the supply path is exactly zero, which no real circuit gives")
+    return float(20 * np.log10(signal / supply))
+
+
+def wake_time(read_times, codes, release, tolerance=1):
+    """Time from release until every later code is within tolerance of the final one."""
+    read_times, codes = np.asarray(read_times, float), np.asarray(codes)
+    after = read_times > release
+    if after.sum() < 4:
+        raise MeasureError("too few codes after the release")
+    final = codes[-1]
+    outside = np.flatnonzero(after & (np.abs(codes - final) > tolerance))
+    first_good = (outside[-1] + 1) if outside.size else np.flatnonzero(after)[0]
+    if first_good >= len(codes) - 2:
+        raise MeasureError("the codes never settled within the record")
+    return float(read_times[first_good] - release)
+
+
+# TESTBENCH POSTS
+
+def _folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+CODE_COLUMNS = ["clk", "vid", "vddd_level"] + [f"code{bit}" for bit in range(BITS)]
+
+
+def post_ramp(folder):
+    time, columns = read_table(folder / "codes.txt", CODE_COLUMNS)
+    inputs, codes, _ = sampled_codes(time, columns, float(np.max(columns["clk"])), start=0.0)
+    counts = histogram(codes)
+    return {
+        "missing_codes": missing_codes(codes),
+        "code_error_max": code_error(inputs, codes),
+        "code_quarter_fs": code_near(inputs, codes, FULL_SCALE_INPUT / 4),
+        "samples": len(codes),
+        "min_hits": int(counts.min()),
+    }, counts
+
+
+def post_sine(folder, cycles=59):
+    time, columns = read_table(folder / "codes.txt", CODE_COLUMNS)
+    _, codes, _ = sampled_codes(time, columns, float(np.max(columns["clk"])), start=0.0)
+    record = codes[-128:]
+    if record.size < 128:
+        raise MeasureError(f"only {record.size} codes, and the coherent record needs 128")
+    counts = histogram(record)
+    return {"missing_codes": missing_codes(record), "sndr_codes_db": spectrum.sndr_db(record, cycles),
+            "min_hits": int(counts.min())}, counts
+
+
+def post_wakeup(folder):
+    time, columns = read_table(folder / "codes.txt", CODE_COLUMNS + ["pd"])
+    release = crossings(time, columns["pd"], float(np.max(columns["pd"])) / 2, rising=False)
+    if release.size != 1:
+        raise MeasureError(f"pd fell {release.size} times, not once")
+    _, codes, read = sampled_codes(time, columns, float(np.max(columns["clk"])))
+    return {"wake_ns": wake_time(read, codes, release[0]) * 1e9, "final_code": int(codes[-1])}, None
+
+
+def logged_value(text, name):
+    found = [line.split("=", 1)[1].split()[0] for line in text.splitlines() if line.split("=", 1)[0].strip() == name]
+    if len(found) != 1:
+        raise MeasureError(f"the log holds {len(found)} values of {name}, not one")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise MeasureError(f"{name} = {found[0]} is not a number") from None
+
+
+def post_psr(folder):
+    path = folder / "run.log"
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    text = path.read_text(errors="replace")
+    return {"psr_db": psr_db(logged_value(text, "supply_gain"), logged_value(text, "signal_gain"))}, None
+
+
+POSTS = {"psr": post_psr, "ramp": post_ramp, "ramp400": post_ramp, "sine": post_sine, "wakeup": post_wakeup}
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in POSTS:
+        print(f"usage: python3 -m murflash.measure {{{','.join(POSTS)}}}", file=sys.stderr)
+        return 2
+    try:
+        figures, counts = POSTS[argv[0]](_folder())
+    except (MeasureError, spectrum.SpectrumError) as error:
+        print(f"Error: {error}")
+        return 1
+    if counts is not None:
+        print("histogram " + " ".join(f"{code}:{count}" for code, count in enumerate(counts)))
+    for name, value in figures.items():
+        print(f"{name} = {value:g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,159 @@
+import numpy as np
+import pytest
+
+from murflash import measure
+
+
+def ideal_codes(inputs, lsb=1.0 / 0.72 / 32):
+    return np.clip(np.floor(np.asarray(inputs) / lsb) + 16, 0, 31).astype(int)
+
+
+def ramp(count=144, span=1.52):
+    return np.linspace(-span / 2, span / 2, count)
+
+
+def test_ramp_of_ideal_quantiser_has_every_code():
+    inputs = ramp()
+    codes = ideal_codes(inputs)
+    assert measure.missing_codes(codes) == 0
+    assert measure.code_error(inputs, codes) <= 1
+    assert measure.code_near(inputs, codes, measure.FULL_SCALE_INPUT / 4) in (23, 24)
+
+
+def test_missing_code_is_counted():
+    codes = ideal_codes(ramp())
+    codes[codes == 7] = 8
+    codes[codes == 20] = 21
+    assert measure.missing_codes(codes) == 2
+
+
+def test_inverted_sense_is_a_large_code_error():
+    inputs = ramp()
+    codes = 31 - ideal_codes(inputs)
+    assert measure.missing_codes(codes) == 0
+    assert measure.code_error(inputs, codes) >= 30
+
+
+def test_code_error_sees_one_wrong_code():
+    inputs = ramp()
+    codes = ideal_codes(inputs)
+    codes[70] += 2
+    assert measure.code_error(inputs, codes) == 2
+
+
+def test_half_gain_is_caught_by_the_histogram():
+    inputs = ramp()
+    codes = ideal_codes(inputs / 2)
+    assert measure.missing_codes(codes) >= 14
+
+
+@pytest.mark.parametrize("codes", [[], [0, 32], [-1, 3]])
+def test_garbled_codes_fail(codes):
+    with pytest.raises(measure.MeasureError):
+        measure.histogram(codes)
+
+
+def test_endpoint_linearity_known_answer():
+    thresholds = np.arange(31, dtype=float)
+    thresholds[10] += 0.3
+    dnl, inl = measure.endpoint_linearity(thresholds)
+    assert measure.worst(inl) == pytest.approx(0.3)
+    assert dnl[9] == pytest.approx(0.3)
+    assert dnl[10] == pytest.approx(-0.3)
+    assert measure.worst(dnl) == pytest.approx(0.3) or measure.worst(dnl) == pytest.approx(-0.3)
+
+
+def test_worst_keeps_sign_in_both_orders():
+    assert measure.worst([0.2, -0.4]) == -0.4
+    assert measure.worst([-0.4, 0.2]) == -0.4
+    assert measure.worst([0.4, -0.2]) == 0.4
+
+
+def test_falling_thresholds_fail():
+    with pytest.raises(measure.MeasureError):
+        measure.endpoint_linearity(np.arange(31.0)[::-1])
+
+
+def test_short_threshold_list_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.endpoint_linearity(np.arange(30.0))
+
+
+def test_psr_known_answer():
+    assert measure.psr_db(0.01, 1.0) == pytest.approx(40.0)
+    assert measure.psr_db(1.0, 0.01) == pytest.approx(-40.0)
+    assert measure.psr_db(0.02 + 0j, 1.0) == pytest.approx(33.979, abs=1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.psr_db(0.01, 0)
+
+
+def test_wake_time():
+    times = np.arange(40) * 1.0
+    codes = np.full(40, 16)
+    codes[:12] = 0
+    codes[12] = 14
+    assert measure.wake_time(times, codes, release=5.0) == pytest.approx(8.0)
+    codes[12] = 15
+    assert measure.wake_time(times, codes, release=5.0) == pytest.approx(7.0)
+
+
+def test_wake_time_needs_settled_record():
+    times = np.arange(10) * 1.0
+    codes = np.arange(10)
+    with pytest.raises(measure.MeasureError):
+        measure.wake_time(times, codes, release=0.5)
+
+
+def test_crossings_direction():
+    time = np.linspace(0, 1, 101)
+    signal = np.where(time < 0.5, 0.0, 1.0)
+    assert measure.crossings(time, signal, 0.5, rising=True).size == 1
+    assert measure.crossings(time, signal, 0.5, rising=False).size == 0
+
+
+def write_codes(path, inputs, codes, period=1e-9):
+    rows = []
+    steps = 20
+    for n in range(len(inputs) + measure.LATENCY + 2):
+        for s in range(steps):
+            t = (n + s / steps) * period
+            clk = 1.8 if s < steps // 2 else 0.0
+            sample = int(np.floor(t / period - 0.5)) - measure.LATENCY
+            shown = codes[min(sample, len(codes) - 1)] if sample >= 0 else 0
+            vid = inputs[min(n, len(inputs) - 1)]
+            bits = [1.8 * ((shown >> b) & 1) for b in range(5)]
+            rows.append([t, clk, vid, 1.8, *bits])
+    np.savetxt(path, rows)
+
+
+def test_ramp_post_reads_waveforms(tmp_path):
+    inputs = ramp()
+    codes = ideal_codes(inputs)
+    write_codes(tmp_path / "codes.txt", inputs, codes)
+    figures, counts = measure.post_ramp(tmp_path)
+    assert figures["missing_codes"] == 0
+    assert figures["code_error_max"] <= 1
+    assert counts.sum() == figures["samples"]
+
+
+def test_missing_waveform_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.post_ramp(tmp_path)
+    (tmp_path / "codes.txt").write_text("0 1 2\nabc 4 5\n")
+    with pytest.raises(measure.MeasureError):
+        measure.post_ramp(tmp_path)
+
+
+def test_psr_post_reads_log(tmp_path):
+    (tmp_path / "run.log").write_text("threshold_mv = 0.5\nsupply_gain = 2.0e-02\nsignal_gain = 2.0e+00\n")
+    figures, _ = measure.post_psr(tmp_path)
+    assert figures["psr_db"] == pytest.approx(40.0)
+
+
+def test_psr_post_needs_both_gains(tmp_path):
+    (tmp_path / "run.log").write_text("supply_gain = 2.0e-02\n")
+    with pytest.raises(measure.MeasureError):
+        measure.post_psr(tmp_path)
+    (tmp_path / "run.log").write_text("supply_gain = 2.0e-02\nsignal_gain = nan(x)\n")
+    with pytest.raises(measure.MeasureError):
+        measure.post_psr(tmp_path)
