@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test pytest signoff histogram averaging clean
+.PHONY: all test pytest signoff histogram averaging plots clean
 
 all: encoder-cosim encoder-netlist
 
@@ -31,6 +31,10 @@ histogram: all
 # ARRAY SIZING
 averaging:
 	$(PYTHON) -m murflash.averaging
+
+# README PLOTS FROM THE LAST FULL RUN
+plots:
+	PYTHONPATH=. $(PYTHON) scripts/plot_results.py build/signoff/murflash
 
 clean:
 	rm -rf build

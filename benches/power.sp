@@ -1,8 +1,8 @@
-power: whole converter with the encoder's cell netlist, sine near 140 MHz, 40 cycles
+power: whole converter with the encoder's cell netlist, sine near 140 MHz, 10 cycles
 .param vdd=1.8 vddd=1.8
 .param cm=1.25 refh=1.5625 refl=0.9375
 .param period=3.3333n cycles=59 record=128 amplitude=0.86 start=10n
-.param fin={cycles/(record*period)} measured=40 stop={start+measured*period}
+.param fin={cycles/(record*period)} measured=10 stop={start+measured*period}
 
 .include $ROOT/cells/adc.spice
 .include $ROOT/build/encoder/encoder_cells.spice
@@ -33,24 +33,21 @@ Rinn inn vinn 50
 .tran 100p {stop}
 
 * POWER FROM EVERY SUPPLY, REFERENCE AND COMMON-MODE PIN
-* The sources are DC, so each power is its voltage times its mean current
+* The sources are DC, so each power is its mean voltage times its mean current (murflash.measure)
 .meas tran i_vdda avg i(vdda) from={start} to={stop}
 .meas tran i_vddd avg i(vddd) from={start} to={stop}
 .meas tran i_refh avg i(vrefh) from={start} to={stop}
 .meas tran i_refl avg i(vrefl) from={start} to={stop}
 .meas tran i_vcm avg i(vcm) from={start} to={stop}
-.meas tran p_vdda param='-vdd*i_vdda'
-.meas tran p_vddd param='-vddd*i_vddd'
-.meas tran p_refh param='-refh*i_refh'
-.meas tran p_refl param='-refl*i_refl'
-.meas tran p_vcm param='-cm*i_vcm'
-.meas tran total_mw param='(p_vdda+p_vddd+p_refh+p_refl+p_vcm)*1e3'
-.meas tran vdda_mw param='p_vdda*1e3'
-.meas tran vddd_mw param='p_vddd*1e3'
+.meas tran v_vdda avg v(vdda) from={start} to={stop}
+.meas tran v_vddd avg v(vddd) from={start} to={stop}
+.meas tran v_refh avg v(vrefh) from={start} to={stop}
+.meas tran v_refl avg v(vrefl) from={start} to={stop}
+.meas tran v_vcm avg v(vcm) from={start} to={stop}
 
 .control
 set num_threads=1
-save i(vdda) i(vddd) i(vrefh) i(vrefl) i(vcm)
+save vdda vddd vrefh vrefl vcm i(vdda) i(vddd) i(vrefh) i(vrefl) i(vcm)
 run
 rusage totaltime
 .endc

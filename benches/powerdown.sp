@@ -34,9 +34,6 @@ Rinn inn vinn 50
 * SUPPLY CURRENT IN POWER-DOWN
 .meas tran i_vdda avg i(vdda) from={start} to={stop}
 .meas tran i_vddd avg i(vddd) from={start} to={stop}
-.meas tran idd_ua param='-1e6*(i_vdda+i_vddd)'
-.meas tran vdda_ua param='-1e6*i_vdda'
-.meas tran vddd_ua param='-1e6*i_vddd'
 
 .control
 set num_threads=1

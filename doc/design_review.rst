@@ -40,13 +40,13 @@ The plan was reviewed before any circuit was drawn. Each line below is a fault t
    * - R6
      - Switch charge moves the floating top node in hold, so the held common mode rose 80 to 105 mV and each pair lost half its gm at threshold.
      - high
-     - Half-size dummies and an N/P charge balance on the input switches; held common mode within 30 mV of vcm.
-     - tha bench prints the held common mode at both ends and the middle of the range
+     - Held common mode within 30 mV of vcm. Half-size dummies were tried and moved it 31 mV the other way, so the hold switch is mostly NMOS to track the input switches' charge and a 22 fF capacitor driven by a falling clock edge removes the rest.
+     - tha bench (row tha_common_mode, every corner): 18.0 mV worst
    * - R7
      - At 1.62 V both halves of the input gate are weak near 0.9 V, giving 466 ohm at the low end, a full scale 0.57 LSB short and HD3 of -35.5 dBc.
      - medium
-     - Switches sized at ss_cold over the whole range, lvt devices allowed, input common mode chosen for the switch.
-     - tha bench at ss_cold: ``hd3_dbc`` at 138 MHz and ``fs_err_lsb`` with a 50 ohm source
+     - A transmission gate could not reach 20 ohm at ss_cold, so the input switch is a bootstrapped lvt NMOS (15 ohm at ss_cold) whose resistance does not change with the input.
+     - tha bench (row tha_hd3, every corner): -46.9 dBc worst at ss_cold, 136 MHz through 50 ohm
    * - R8
      - Flop, majority, AND-OR and three XOR levels took about 3.0 ns at the slow corner against a 2.5 ns period.
      - medium

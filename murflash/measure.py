@@ -195,24 +195,48 @@ def post_wakeup(folder):
 
 
 def logged_value(text, name):
-    found = [line.split("=", 1)[1].split()[0] for line in text.splitlines() if line.split("=", 1)[0].strip() == name]
+    # ngspice prints the results of .meas cards twice when a control block runs the analysis
+    found = {line.split("=", 1)[1].split()[0] for line in text.splitlines() if line.split("=", 1)[0].strip() == name}
     if len(found) != 1:
-        raise MeasureError(f"the log holds {len(found)} values of {name}, not one")
+        raise MeasureError(f"the log holds {len(found)} different values of {name}, not one")
+    found = list(found)
     try:
         return float(found[0])
     except ValueError:
         raise MeasureError(f"{name} = {found[0]} is not a number") from None
 
 
-def post_psr(folder):
+def _log(folder):
     path = folder / "run.log"
     if not path.is_file():
         raise MeasureError(f"{path} is missing")
-    text = path.read_text(errors="replace")
+    return path.read_text(errors="replace")
+
+
+def post_psr(folder):
+    text = _log(folder)
     return {"psr_db": psr_db(logged_value(text, "supply_gain"), logged_value(text, "signal_gain"))}, None
 
 
-POSTS = {"psr": post_psr, "ramp": post_ramp, "ramp400": post_ramp, "sine": post_sine, "wakeup": post_wakeup}
+SUPPLY_PINS = ("vdda", "vddd", "refh", "refl", "vcm")
+
+
+def post_power(folder):
+    text = _log(folder)
+    powers = {pin: -logged_value(text, f"v_{pin}") * logged_value(text, f"i_{pin}") for pin in SUPPLY_PINS}
+    if any(power < 0 for power in (powers["vdda"], powers["vddd"])):
+        raise MeasureError("a supply delivers negative power, so a source is the wrong way round")
+    figures = {f"{pin}_mw": power * 1e3 for pin, power in powers.items()}
+    return {"total_mw": sum(powers.values()) * 1e3} | figures, None
+
+
+def post_powerdown(folder):
+    text = _log(folder)
+    currents = {pin: -logged_value(text, f"i_{pin}") * 1e6 for pin in ("vdda", "vddd")}
+    return {"idd_ua": sum(currents.values())} | {f"{pin}_ua": value for pin, value in currents.items()}, None
+
+
+POSTS = {"power": post_power, "powerdown": post_powerdown, "psr": post_psr, "ramp": post_ramp, "ramp400": post_ramp, "sine": post_sine, "wakeup": post_wakeup}
 
 
 def main(argv):

@@ -157,3 +157,45 @@ def test_psr_post_needs_both_gains(tmp_path):
     (tmp_path / "run.log").write_text("supply_gain = 2.0e-02\nsignal_gain = nan(x)\n")
     with pytest.raises(measure.MeasureError):
         measure.post_psr(tmp_path)
+
+
+POWER_LOG = """i_vdda              =  -5.000000e-03 from=  1.0e-08 to=  1.4e-07
+i_vddd              =  -1.000000e-04 from=  1.0e-08 to=  1.4e-07
+i_refh              =  -1.600000e-03 from=  1.0e-08 to=  1.4e-07
+i_refl              =  1.600000e-03 from=  1.0e-08 to=  1.4e-07
+i_vcm               =  -1.000000e-06 from=  1.0e-08 to=  1.4e-07
+v_vdda              =  1.800000e+00 from=  1.0e-08 to=  1.4e-07
+v_vddd              =  1.800000e+00 from=  1.0e-08 to=  1.4e-07
+v_refh              =  1.562500e+00 from=  1.0e-08 to=  1.4e-07
+v_refl              =  9.375000e-01 from=  1.0e-08 to=  1.4e-07
+v_vcm               =  1.250000e+00 from=  1.0e-08 to=  1.4e-07
+"""
+
+
+def test_power_post_adds_every_pin(tmp_path):
+    (tmp_path / "run.log").write_text(POWER_LOG)
+    figures, _ = measure.post_power(tmp_path)
+    # 9 + 0.18 + 2.5 - 1.5 + 0.00125 mW
+    assert figures["total_mw"] == pytest.approx(10.18125, rel=1e-6)
+    assert figures["refl_mw"] == pytest.approx(-1.5)
+
+
+def test_power_post_sees_a_reversed_supply(tmp_path):
+    (tmp_path / "run.log").write_text(POWER_LOG.replace("i_vdda              =  -5", "i_vdda              =  5"))
+    with pytest.raises(measure.MeasureError):
+        measure.post_power(tmp_path)
+
+
+def test_powerdown_post(tmp_path):
+    (tmp_path / "run.log").write_text("i_vdda = -7.2e-06 from= 4e-08 to= 6e-08\ni_vddd = -1.0e-07 from= 4e-08 to= 6e-08\n")
+    figures, _ = measure.post_powerdown(tmp_path)
+    assert figures["idd_ua"] == pytest.approx(7.3)
+    (tmp_path / "run.log").write_text("i_vdda = -7.2e-06\n")
+    with pytest.raises(measure.MeasureError):
+        measure.post_powerdown(tmp_path)
+
+
+def test_repeated_meas_lines_must_agree():
+    assert measure.logged_value("i_vdda = -7.2e-06 x\ni_vdda = -7.2e-06 x\n", "i_vdda") == pytest.approx(-7.2e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.logged_value("i_vdda = -7.2e-06\ni_vdda = -6.0e-06\n", "i_vdda")

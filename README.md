@@ -25,7 +25,65 @@ make averaging  # averaging calculation and stage sizes
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/murflash.toml` on a clean clone of this version (the CI run), except where the run column says otherwise. Every analog figure is from the schematic (no layout is drawn yet), with junction areas and estimated wire loads. Mismatch rows hold six fixed-seed samples at each of the four locked corners (tt, ss_cold, ss_hot, ff_hot).
+
+| row | limit | worst figure | where | source | run |
+|---|---|---|---|---|---|
+| ramp_codes_typical (missing codes) | 0 | 0 (code error 1, a quarter of full scale gives code 23) | tt | schematic, encoder in d_cosim | CI |
+| sine_codes_typical (missing codes) | 0 | 0 (128 samples, 59 cycles, at least 2 hits a code) | tt | schematic, encoder in d_cosim | CI |
+| no_missing_code | 0 at every corner | 0 at every corner, at least 3 hits a code | all four | schematic | CI |
+| dnl | 0.5 LSB | 0.31 LSB | ss_cold sample 3 | schematic, DC sweep and latch bisection | CI |
+| inl | 0.6 LSB | 0.36 LSB | ss_cold sample 1 | schematic | CI |
+| psr | 40 dB min | 58.0 dB | ss_cold sample 6 | schematic, AC | CI |
+| wakeup | 100 ns | 23.3 ns | ss_cold and ss_hot | schematic | CI |
+| powerdown_current | 10 uA | 7.33 uA | ff_hot | schematic, encoder cells | `signoff sim ... powerdown --corner ff_hot` after the fix in doc/notes.md |
+| power | 40 mW | POWER_TT | tt | schematic, encoder cells | `signoff sim ... power --corner tt` after the fix in doc/notes.md |
+| bias_startup_release | 100 ns | 25.6 ns | ss_cold | schematic | CI |
+| bias_startup_ramp | 0.99 min | 1.000 | every corner | schematic | CI |
+| encoder_bench (failures) | 0 | 0 of 21093 vectors | | RTL, Verilator | CI |
+| encoder_reset (unknown bits) | 0 | 0 | | RTL, Icarus | CI |
+| encoder_setup_slack | 0 ns min | +0.453 ns | ss_n40C_1v60, 5 % derate | routed netlist | CI |
+| encoder_hold_slack | 0 ns min | +0.211 ns | ff_n40C_1v95, 5 % derate | routed netlist | CI |
+| encoder_route (violations) | 0 | 0 | | routed netlist | CI |
+| sndr, model_thresholds | 27 dB min, 0.15 LSB | not built | | model | open (signoff/pending) |
+| no_missing_code_400 (stretch) | 0 | not run | | | open (signoff/pending) |
+| sndr_stretch (stretch) | 29 dB min | not built | | model | open (signoff/pending) |
+
+The design's own rows, held at every corner:
+
+| row | limit | worst figure | where |
+|---|---|---|---|
+| tha_common_mode | 30 mV | 18.0 mV | ff_hot, high end of the range |
+| tha_hd3 | -40 dBc | -46.9 dBc | ss_cold, 136 MHz through 50 ohm |
+| clock_nonoverlap_sample | 0 ps min | 92 ps | ff_hot |
+| clock_nonoverlap_track | 0 ps min | 141 ps | ff_hot |
+| latch_decisions | 0 | 0 | every corner |
+
+The CI run of this version missed two rows for a fault in their testbenches, not in the circuit: the power-down figure was printed as failed by ngspice, and the power run was stopped for the same fault. Both testbenches were mended, and their rows above come from single runs with `signoff sim` at the named corner on this version. The sine overdrives the converter slightly (0.86 V peak against a full scale of about 0.78 V) so that every code is reached; its SNDR from the codes is 27.1 dB, a transistor figure that includes the clipping and is not the specification's SNDR, which comes from the model.
+
+![Ramp at typical](doc/ramp_tt.png)
+![INL at typical](doc/inl_tt.png)
+
+## Testbenches
+
+CPU times were read in the CI run, where eight runs share eight cores and each runs about 2.5 times slower than alone. Thresholds and PSR times are wall times of one mismatch sample.
+
+| testbench | rows | runs | CPU time at tt |
+|---|---|---|---|
+| ramp | ramp_codes_typical, no_missing_code | 4 corners | 71 min |
+| sine | sine_codes_typical | tt | 66 min |
+| power | power | tt | POWER_CPU |
+| wakeup | wakeup | 4 corners | 17 min (160 ns record; the record is now 120 ns) |
+| powerdown | powerdown_current | ff_hot | 3.4 min at ff_hot |
+| thresholds | dnl, inl | 4 corners x 6 samples | 1.1 min a sample |
+| psr | psr | 4 corners x 6 samples | under 10 s a sample |
+| bias | bias_startup_release, bias_startup_ramp | 4 corners | under 15 s |
+| tha | tha_common_mode, tha_hd3 | 4 corners | 46 s |
+| clockgen, latch | clock_nonoverlap_sample, clock_nonoverlap_track, latch_decisions | 4 corners | under 15 s each |
+| encoder | encoder_bench, encoder_reset | once | 16 s, mostly the Verilator build |
+| flow | encoder_setup_slack, encoder_hold_slack, encoder_route | once | about 160 s on 2 cores |
+
+The whole CI run took 81 minutes on 8 cores, against an aim of 30 minutes. This is listed in signoff/pending.
 
 ## Ports
 

@@ -36,3 +36,7 @@ Each entry is a failure met while building the first converter, with its cause a
 
 - **Benches too slow.** A transient step of 10 ps capped ngspice's internal step, and 80 ns of the whole converter took over 9 CPU-minutes. The benches now give a 100 ps step and leave the step to the truncation-error control, about 3 CPU-seconds per ns at tt.
 - **Operating points on every DC point.** With the latches attached, each point of the PSR bench's DC sweep needed gmin stepping and six samples took eight minutes. The PSR bench has no latches (they load nothing at 10 MHz) and finds the mid-scale threshold from two operating points.
+- **Full scale wider than planned.** With the real array as its load the T/H gain is about 0.64, not the 0.70 that the T/H testbench gives with its stand-in load, because the 39 input devices of each side add more capacitance than the stand-in. The ramp first spanned 1.52 V and barely reached the end codes. The ramp now spans 1.70 V (4.1 samples per code) and the sine peak is 0.86 V.
+- **Power-down figure read as failed.** A `.meas ... param=` card is evaluated a second time when the control block runs the analysis, and fails there, so ngspice printed the figure once as a number and once as failed. The power and powerdown testbenches now measure mean currents and voltages only, and murflash.measure forms the figures.
+- **CI far over its time aim.** Under a full load of eight runs on eight cores each ngspice run is about 2.5 times slower than alone (the kit's model set is large and the runs are limited by memory traffic). A whole-converter ramp of 507 ns then takes about 70 CPU-minutes, so CI takes about 80 minutes against an aim of 30. The cure is fewer devices in the repeated channel (the latch has 26 transistors and each level shifter 8) and shorter records.
+- **Power testbench too long for CI.** With the encoder as 107 kit cells (about 1,300 transistors) beside the converter, 40 clock cycles took about an hour of CPU even alone. The testbench now averages over 10 cycles after a 10 ns settling time, which covers 4.6 periods of the input sine.
