@@ -25,7 +25,7 @@ make averaging  # averaging calculation and stage sizes
 
 ## Results
 
-Figures from `signoff run signoff/murflash.toml` on a clean clone of this version (the CI run), except where the run column says otherwise. Every analog figure is from the schematic (no layout is drawn yet), with junction areas and estimated wire loads. Mismatch rows hold six fixed-seed samples at each of the four locked corners (tt, ss_cold, ss_hot, ff_hot).
+Figures from `signoff run signoff/murflash.toml` through `.ci/run` on a clean clone of the first commit of this version (the CI run), except where the run column says otherwise. Every analog figure is from the schematic (no layout is drawn yet), with junction areas and estimated wire loads. Mismatch rows hold six fixed-seed samples at each of the four locked corners (tt, ss_cold, ss_hot, ff_hot).
 
 | row | limit | worst figure | where | source | run |
 |---|---|---|---|---|---|
@@ -36,8 +36,8 @@ Figures from `signoff run signoff/murflash.toml` on a clean clone of this versio
 | inl | 0.6 LSB | 0.36 LSB | ss_cold sample 1 | schematic | CI |
 | psr | 40 dB min | 58.0 dB | ss_cold sample 6 | schematic, AC | CI |
 | wakeup | 100 ns | 23.3 ns | ss_cold and ss_hot | schematic | CI |
-| powerdown_current | 10 uA | 7.33 uA | ff_hot | schematic, encoder cells | `signoff sim ... powerdown --corner ff_hot` after the fix in doc/notes.md |
-| power | 40 mW | POWER_TT | tt | schematic, encoder cells | `signoff sim ... power --corner tt` after the fix in doc/notes.md |
+| powerdown_current | 10 uA | 7.33 uA (VDDA 7.22, VDDD 0.11) | ff_hot | schematic, encoder cells | `signoff sim signoff/murflash.toml powerdown --corner ff_hot` |
+| power | 40 mW | 13.93 mW (VDDA 11.80, VDDD 1.13, references 1.00) | tt | schematic, encoder cells | `signoff sim signoff/murflash.toml power --corner tt`, 10-cycle record |
 | bias_startup_release | 100 ns | 25.6 ns | ss_cold | schematic | CI |
 | bias_startup_ramp | 0.99 min | 1.000 | every corner | schematic | CI |
 | encoder_bench (failures) | 0 | 0 of 21093 vectors | | RTL, Verilator | CI |
@@ -59,7 +59,7 @@ The design's own rows, held at every corner:
 | clock_nonoverlap_track | 0 ps min | 141 ps | ff_hot |
 | latch_decisions | 0 | 0 | every corner |
 
-The CI run of this version missed two rows for a fault in their testbenches, not in the circuit: the power-down figure was printed as failed by ngspice, and the power run was stopped for the same fault. Both testbenches were mended, and their rows above come from single runs with `signoff sim` at the named corner on this version. The sine overdrives the converter slightly (0.86 V peak against a full scale of about 0.78 V) so that every code is reached; its SNDR from the codes is 27.1 dB, a transistor figure that includes the clipping and is not the specification's SNDR, which comes from the model.
+The CI run missed two rows for a fault in their testbenches, not in the circuit: ngspice printed the power-down figure as failed, and the power run was stopped for the same fault. Both testbenches were mended, and these two rows come from single runs with `signoff sim` at the named corner on this version. Every other figure comes from that CI run, whose circuits and other testbenches are unchanged in this version. The sine overdrives the converter slightly (0.86 V peak against a full scale of about 0.78 V) so that every code is reached. Its SNDR from the codes is 27.1 dB, a transistor figure that includes the clipping. The specification's SNDR comes from the model.
 
 ![Ramp at typical](doc/ramp_tt.png)
 ![INL at typical](doc/inl_tt.png)
@@ -72,8 +72,8 @@ CPU times were read in the CI run, where eight runs share eight cores and each r
 |---|---|---|---|
 | ramp | ramp_codes_typical, no_missing_code | 4 corners | 71 min |
 | sine | sine_codes_typical | tt | 66 min |
-| power | power | tt | POWER_CPU |
-| wakeup | wakeup | 4 corners | 17 min (160 ns record; the record is now 120 ns) |
+| power | power | tt | 19 min alone (10-cycle record) |
+| wakeup | wakeup | 4 corners | 17 min |
 | powerdown | powerdown_current | ff_hot | 3.4 min at ff_hot |
 | thresholds | dnl, inl | 4 corners x 6 samples | 1.1 min a sample |
 | psr | psr | 4 corners x 6 samples | under 10 s a sample |
