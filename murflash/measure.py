@@ -199,11 +199,11 @@ def logged_value(text, name):
     found = {line.split("=", 1)[1].split()[0] for line in text.splitlines() if line.split("=", 1)[0].strip() == name}
     if len(found) != 1:
         raise MeasureError(f"the log holds {len(found)} different values of {name}, not one")
-    found = list(found)
+    (word,) = found
     try:
-        return float(found[0])
+        return float(word)
     except ValueError:
-        raise MeasureError(f"{name} = {found[0]} is not a number") from None
+        raise MeasureError(f"{name} = {word} is not a number") from None
 
 
 def _log(folder):

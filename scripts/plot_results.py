@@ -31,7 +31,7 @@ def threshold_plot(folders, output):
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
     for folder in folders:
         data = np.loadtxt(folder / "thresholds.txt", ndmin=2)
-        dnl, inl = measure.endpoint_linearity(data[:, 1])
+        _, inl = measure.endpoint_linearity(data[:, 1])
         axis.plot(np.arange(1, 32), inl, marker=".", linewidth=0.8, label=folder.name.replace("_", " "))
     axis.axhline(0.6, color="red", linewidth=0.8)
     axis.axhline(-0.6, color="red", linewidth=0.8)
