@@ -1,21 +1,21 @@
 * AVERAGING UNIT
 * Sizes from the averaging calculation (doc/averaging.md): Vov near 0.1 V, R1/R0 = 1, A1 near 2
+* Loads and tails are at half the resistance and twice the current of that calculation, so the
+* outputs settle from the zero input of track before the latch decides
 .subckt pa1unit vhp vhn tp tn op on nbias vdda vss
 * pair A: vhp against the p tap
 XA1 on vhp sa vss sky130_fd_pr__nfet_01v8 w=15 l=0.65 ad=4.35 as=4.35 pd=30.58 ps=30.58  $ 9.75 um2 for 1.5 mV after averaging
 XA2 op tp sa vss sky130_fd_pr__nfet_01v8 w=15 l=0.65 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XTA sa nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ tail unit, 40 uA
+XTA sa nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ two tail units, 80 uA
 
 * pair B: vhn against the n tap, crossed into the loads
 XB1 op vhn sb vss sky130_fd_pr__nfet_01v8 w=15 l=0.65 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XB2 on tn sb vss sky130_fd_pr__nfet_01v8 w=15 l=0.65 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XTB sb nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTB sb nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * loads R0
-XR0P vdda op vss sky130_fd_pr__res_high_po w=0.69 l=11.7  $ 6 kohm: A1 near 2 after averaging, 0.24 V drop
-XR0N vdda on vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-CwTA sa vss 3f
-CwTB sb vss 3f
+XR0P vdda op vss sky130_fd_pr__res_high_po w=0.69 l=5.85  $ 3 kohm: A1 near 2 after averaging, 0.24 V drop, 0.2 ns with its load
+XR0N vdda on vss sky130_fd_pr__res_high_po w=0.69 l=5.85
 .ends pa1unit
 
 .subckt array vhp vhn tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tp15 tp16 tp17
@@ -69,163 +69,80 @@ XU37 vhp vhn tp37 tn37 dop37 don37 nbias vdda vss pa1unit
 XU38 vhp vhn tp38 tn38 dop38 don38 nbias vdda vss pa1unit
 
 * AVERAGING RESISTORS R1, equal to R0
-XR1P0 dop0 dop1 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1P1 dop1 dop2 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1P2 dop2 dop3 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1P3 dop3 op1 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1P4 op1 op2 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1P5 op2 op3 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1P6 op3 op4 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1P7 op4 op5 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1P8 op5 op6 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1P9 op6 op7 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1P10 op7 op8 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1P11 op8 op9 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1P12 op9 op10 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1P13 op10 op11 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1P14 op11 op12 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1P15 op12 op13 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1P16 op13 op14 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1P17 op14 op15 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1P18 op15 op16 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1P19 op16 op17 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1P20 op17 op18 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1P21 op18 op19 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1P22 op19 op20 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1P23 op20 op21 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1P24 op21 op22 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1P25 op22 op23 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1P26 op23 op24 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1P27 op24 op25 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1P28 op25 op26 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1P29 op26 op27 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1P30 op27 op28 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1P31 op28 op29 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1P32 op29 op30 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1P33 op30 op31 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1P34 op31 dop35 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1P35 dop35 dop36 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1P36 dop36 dop37 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1P37 dop37 dop38 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1N0 don0 don1 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1N1 don1 don2 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1N2 don2 don3 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1N3 don3 on1 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1N4 on1 on2 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1N5 on2 on3 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1N6 on3 on4 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1N7 on4 on5 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1N8 on5 on6 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1N9 on6 on7 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1N10 on7 on8 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1N11 on8 on9 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1N12 on9 on10 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1N13 on10 on11 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1N14 on11 on12 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1N15 on12 on13 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1N16 on13 on14 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1N17 on14 on15 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1N18 on15 on16 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1N19 on16 on17 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1N20 on17 on18 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1N21 on18 on19 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1N22 on19 on20 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1N23 on20 on21 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1N24 on21 on22 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1N25 on22 on23 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1N26 on23 on24 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1N27 on24 on25 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1N28 on25 on26 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1N29 on26 on27 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1N30 on27 on28 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1N31 on28 on29 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1N32 on29 on30 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1N33 on30 on31 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1N34 on31 don35 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1N35 don35 don36 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1N36 don36 don37 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-XR1N37 don37 don38 vss sky130_fd_pr__res_high_po w=0.69 l=11.7
-
-* WIRING
-* The held inputs run the length of the row, about 0.8 mm each
-CwHP vhp vss 80f
-CwHN vhn vss 80f
-CwOP0 dop0 vss 6f
-CwON0 don0 vss 6f
-CwOP1 dop1 vss 6f
-CwON1 don1 vss 6f
-CwOP2 dop2 vss 6f
-CwON2 don2 vss 6f
-CwOP3 dop3 vss 6f
-CwON3 don3 vss 6f
-CwOP4 op1 vss 6f
-CwON4 on1 vss 6f
-CwOP5 op2 vss 6f
-CwON5 on2 vss 6f
-CwOP6 op3 vss 6f
-CwON6 on3 vss 6f
-CwOP7 op4 vss 6f
-CwON7 on4 vss 6f
-CwOP8 op5 vss 6f
-CwON8 on5 vss 6f
-CwOP9 op6 vss 6f
-CwON9 on6 vss 6f
-CwOP10 op7 vss 6f
-CwON10 on7 vss 6f
-CwOP11 op8 vss 6f
-CwON11 on8 vss 6f
-CwOP12 op9 vss 6f
-CwON12 on9 vss 6f
-CwOP13 op10 vss 6f
-CwON13 on10 vss 6f
-CwOP14 op11 vss 6f
-CwON14 on11 vss 6f
-CwOP15 op12 vss 6f
-CwON15 on12 vss 6f
-CwOP16 op13 vss 6f
-CwON16 on13 vss 6f
-CwOP17 op14 vss 6f
-CwON17 on14 vss 6f
-CwOP18 op15 vss 6f
-CwON18 on15 vss 6f
-CwOP19 op16 vss 6f
-CwON19 on16 vss 6f
-CwOP20 op17 vss 6f
-CwON20 on17 vss 6f
-CwOP21 op18 vss 6f
-CwON21 on18 vss 6f
-CwOP22 op19 vss 6f
-CwON22 on19 vss 6f
-CwOP23 op20 vss 6f
-CwON23 on20 vss 6f
-CwOP24 op21 vss 6f
-CwON24 on21 vss 6f
-CwOP25 op22 vss 6f
-CwON25 on22 vss 6f
-CwOP26 op23 vss 6f
-CwON26 on23 vss 6f
-CwOP27 op24 vss 6f
-CwON27 on24 vss 6f
-CwOP28 op25 vss 6f
-CwON28 on25 vss 6f
-CwOP29 op26 vss 6f
-CwON29 on26 vss 6f
-CwOP30 op27 vss 6f
-CwON30 on27 vss 6f
-CwOP31 op28 vss 6f
-CwON31 on28 vss 6f
-CwOP32 op29 vss 6f
-CwON32 on29 vss 6f
-CwOP33 op30 vss 6f
-CwON33 on30 vss 6f
-CwOP34 op31 vss 6f
-CwON34 on31 vss 6f
-CwOP35 dop35 vss 6f
-CwON35 don35 vss 6f
-CwOP36 dop36 vss 6f
-CwON36 don36 vss 6f
-CwOP37 dop37 vss 6f
-CwON37 don37 vss 6f
-CwOP38 dop38 vss 6f
-CwON38 don38 vss 6f
+XR1P0 dop0 dop1 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1P1 dop1 dop2 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1P2 dop2 dop3 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1P3 dop3 op1 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1P4 op1 op2 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1P5 op2 op3 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1P6 op3 op4 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1P7 op4 op5 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1P8 op5 op6 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1P9 op6 op7 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1P10 op7 op8 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1P11 op8 op9 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1P12 op9 op10 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1P13 op10 op11 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1P14 op11 op12 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1P15 op12 op13 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1P16 op13 op14 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1P17 op14 op15 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1P18 op15 op16 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1P19 op16 op17 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1P20 op17 op18 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1P21 op18 op19 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1P22 op19 op20 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1P23 op20 op21 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1P24 op21 op22 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1P25 op22 op23 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1P26 op23 op24 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1P27 op24 op25 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1P28 op25 op26 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1P29 op26 op27 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1P30 op27 op28 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1P31 op28 op29 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1P32 op29 op30 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1P33 op30 op31 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1P34 op31 dop35 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1P35 dop35 dop36 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1P36 dop36 dop37 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1P37 dop37 dop38 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1N0 don0 don1 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1N1 don1 don2 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1N2 don2 don3 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1N3 don3 on1 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1N4 on1 on2 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1N5 on2 on3 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1N6 on3 on4 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1N7 on4 on5 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1N8 on5 on6 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1N9 on6 on7 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1N10 on7 on8 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1N11 on8 on9 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1N12 on9 on10 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1N13 on10 on11 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1N14 on11 on12 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1N15 on12 on13 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1N16 on13 on14 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1N17 on14 on15 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1N18 on15 on16 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1N19 on16 on17 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1N20 on17 on18 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1N21 on18 on19 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1N22 on19 on20 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1N23 on20 on21 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1N24 on21 on22 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1N25 on22 on23 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1N26 on23 on24 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1N27 on24 on25 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1N28 on25 on26 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1N29 on26 on27 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1N30 on27 on28 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1N31 on28 on29 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1N32 on29 on30 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1N33 on30 on31 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1N34 on31 don35 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1N35 don35 don36 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1N36 don36 don37 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
+XR1N37 don37 don38 vss sky130_fd_pr__res_high_po w=0.69 l=5.85
 .ends array

@@ -1,0 +1,26 @@
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
+LAYOUT_BUILD := build/layout
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout layout-png
+
+# ARRAY LAYOUT
+# Magic loads a cell from the working folder when a .mag of that name is
+# there, so the folder is emptied before every run.
+layout: $(LAYOUT_BUILD)/array.gds
+
+$(LAYOUT_BUILD)/array.gds: layout/array.tcl
+	@rm -rf $(LAYOUT_BUILD) && mkdir -p $(LAYOUT_BUILD)
+	@cd $(LAYOUT_BUILD) && magic -dnull -noconsole -rcfile $(MAGIC_RC) $(CURDIR)/layout/array.tcl \
+		> magic.log 2>&1 < /dev/null || { tail -20 magic.log; exit 1; }
+	@test -s $@ || { tail -20 $(LAYOUT_BUILD)/magic.log; exit 1; }
+	@grep '^array size' $(LAYOUT_BUILD)/magic.log
+
+# PICTURE FOR THE DOCUMENTS
+layout-png: $(LAYOUT_BUILD)/array.gds
+	$(PYTHON_EXE) scripts/layout_png.py $< doc/array_layout.png
+
+# The sign-off of the drawn array reads the GDS.
+test: layout
+signoff: layout
