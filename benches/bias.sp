@@ -7,13 +7,14 @@ Rpd pdsrc pd 1k
 Xdut pd nbias vdda 0 bias
 
 * TAIL LOAD
-* 78 array tails near 0.45 V and 31 preamp2 tails near 0.75 V; one array tail is measured
+* 78 array tails near 0.45 V and 31 preamp2 tails near 0.75 V
+* XMt is the measured tail: mult scales only the kit's threshold draw, so its draw is that of the mean of the 109 tails
 Vda da 0 0.45
 Vdp dp 0 0.75
 Vdt dt 0 0.45
-XMt dt nbias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMa da nbias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=77
-XMb dp nbias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=31
+XMt dt nbias 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=109
+XMa da nbias 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=77
+XMb dp nbias 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=31
 Cwire nbias 0 200f
 
 .save v(nbias) v(vdda) i(vsup) i(vdt) v(xdut.boost)
@@ -24,7 +25,7 @@ Cwire nbias 0 200f
 set num_threads=1
 tran 0.1n 13.4u 0 2n
 
-* SETTLED CURRENT AFTER RELEASE
+* SETTLED TAIL CURRENT AFTER RELEASE
 let itail = -i(vdt)
 meas tran iset avg itail from=13.3u to=13.4u
 let iref_ua = iset*1e6

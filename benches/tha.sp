@@ -1,15 +1,17 @@
-tha bench: held common mode, gain, HD3 and full-scale error behind clockgen and an array stand-in
+tha bench: held common mode, gain, step settling, HD3 and device voltages, behind clockgen and the real array load
 
 .param tclk={1/300e6}
 .param tedge=50p
-.param fullscale=0.7
+.param fullscale=0.95
 .param vicm=0.9
-.param tstep=1.2n
+.param tstep=0.5n
+.param warmup=3
+.param cycles=3
 .param nsine=64
 .param sinebin=29
-.param jsine=21
-.param warmup=3
-.param tsine={(warmup+15)*tclk+tstep}
+.param jsine={warmup+7*cycles+3}
+.param half={fullscale/2}
+.param tsine={(warmup+7*cycles)*tclk+tstep}
 .param fin={sinebin/nsine/tclk}
 
 * SUPPLIES AND REFERENCES
@@ -17,7 +19,7 @@ vdda vdda 0 {vdd}
 vcm vcm 0 1.25
 vrefh vrefh 0 {1.25+0.3125}
 vrefl vrefl 0 {1.25-0.3125}
-ibias vdda nbias 40u
+vpd pd 0 0
 
 * CLOCK
 * clk falls at every multiple of tclk, and each falling edge samples
@@ -33,78 +35,98 @@ cw2 phi2 0 20f
 * level shifter input
 xtail 0 clk_latch 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=31
 xreset vdda clk_latch vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=62
-cwl clk_latch 0 150f
+cwl clk_latch 0 200f
 xlsn 0 clk_dig 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlsp vdda clk_dig vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cwd clk_dig 0 5f
 
 * INPUT
-* After three warm-up cycles come five DC levels of three samples each (-FS,
-* -FS/4, 0, +FS/4, +FS), stepped 1.2 ns after a sampling edge once the input
-* switches are open, then a coherent sine of full-scale amplitude, 29 cycles
-* in 64 samples (135.9 MHz).
-vdcp sdp 0 pwl(0 {vicm-fullscale/2}
-+ {(warmup+3)*tclk+tstep} {vicm-fullscale/2} {(warmup+3)*tclk+tstep+50p} {vicm-fullscale/8}
-+ {(warmup+6)*tclk+tstep} {vicm-fullscale/8} {(warmup+6)*tclk+tstep+50p} {vicm}
-+ {(warmup+9)*tclk+tstep} {vicm} {(warmup+9)*tclk+tstep+50p} {vicm+fullscale/8}
-+ {(warmup+12)*tclk+tstep} {vicm+fullscale/8} {(warmup+12)*tclk+tstep+50p} {vicm+fullscale/2}
-+ {(warmup+15)*tclk+tstep} {vicm+fullscale/2} {(warmup+15)*tclk+tstep+50p} {vicm})
-vdcn sdn 0 pwl(0 {vicm+fullscale/2}
-+ {(warmup+3)*tclk+tstep} {vicm+fullscale/2} {(warmup+3)*tclk+tstep+50p} {vicm+fullscale/8}
-+ {(warmup+6)*tclk+tstep} {vicm+fullscale/8} {(warmup+6)*tclk+tstep+50p} {vicm}
-+ {(warmup+9)*tclk+tstep} {vicm} {(warmup+9)*tclk+tstep+50p} {vicm-fullscale/8}
-+ {(warmup+12)*tclk+tstep} {vicm-fullscale/8} {(warmup+12)*tclk+tstep+50p} {vicm-fullscale/2}
-+ {(warmup+15)*tclk+tstep} {vicm-fullscale/2} {(warmup+15)*tclk+tstep+50p} {vicm})
-vsinp sp sdp sin(0 {fullscale/2} {fin} {tsine})
-vsinn sn sdn sin(0 {-fullscale/2} {fin} {tsine})
+* Differential levels in units of the full scale: -1 through the warm-up, then
+* +1, -1, +1.2, -1.2, -1/4, 0 and +1/4 for three samples each, then a coherent
+* sine of full-scale amplitude, 29 cycles in 64 samples (135.9 MHz). Each
+* step comes 0.5 ns after a sampling edge, once the input switches are open,
+* so the whole next track settles it.
+.param ts1={(warmup+0*cycles)*tclk+tstep}
+.param ts2={(warmup+1*cycles)*tclk+tstep}
+.param ts3={(warmup+2*cycles)*tclk+tstep}
+.param ts4={(warmup+3*cycles)*tclk+tstep}
+.param ts5={(warmup+4*cycles)*tclk+tstep}
+.param ts6={(warmup+5*cycles)*tclk+tstep}
+.param ts7={(warmup+6*cycles)*tclk+tstep}
+vdcp sdp 0 pwl(0 {vicm-half}
++ {ts1} {vicm-half} {ts1+tedge} {vicm+half}
++ {ts2} {vicm+half} {ts2+tedge} {vicm-half}
++ {ts3} {vicm-half} {ts3+tedge} {vicm+1.2*half}
++ {ts4} {vicm+1.2*half} {ts4+tedge} {vicm-1.2*half}
++ {ts5} {vicm-1.2*half} {ts5+tedge} {vicm-half/4}
++ {ts6} {vicm-half/4} {ts6+tedge} {vicm}
++ {ts7} {vicm} {ts7+tedge} {vicm+half/4}
++ {tsine} {vicm+half/4} {tsine+tedge} {vicm})
+vdcn sdn 0 pwl(0 {vicm+half}
++ {ts1} {vicm+half} {ts1+tedge} {vicm-half}
++ {ts2} {vicm-half} {ts2+tedge} {vicm+half}
++ {ts3} {vicm+half} {ts3+tedge} {vicm-1.2*half}
++ {ts4} {vicm-1.2*half} {ts4+tedge} {vicm+1.2*half}
++ {ts5} {vicm+1.2*half} {ts5+tedge} {vicm+half/4}
++ {ts6} {vicm+half/4} {ts6+tedge} {vicm}
++ {ts7} {vicm} {ts7+tedge} {vicm-half/4}
++ {tsine} {vicm-half/4} {tsine+tedge} {vicm})
+vsinp sp sdp sin(0 {half} {fin} {tsine})
+vsinn sn sdn sin(0 {-half} {fin} {tsine})
 rsp sp vinp 50
 rsn sn vinn 50
 
 xtha vinp vinn vcm phi1 phi1e phi2 vhp vhn vdda 0 tha
 
-* ARRAY STAND-IN
-* 39 four-input units with W/L 11/0.75 pairs, 40 uA tails and 2.5 kohm loads,
-* without the averaging resistors, in groups of three on every third tap of
-* a string from vrefl to vrefh (tap k at vcm + (k - 19) 15.625 mV)
-xs0 vrefl tap1 sky130_fd_pr__res_generic_po w=2 l=4
-xs1 tap1 tap4 sky130_fd_pr__res_generic_po w=2 l=6
-xs2 tap4 tap7 sky130_fd_pr__res_generic_po w=2 l=6
-xs3 tap7 tap10 sky130_fd_pr__res_generic_po w=2 l=6
-xs4 tap10 tap13 sky130_fd_pr__res_generic_po w=2 l=6
-xs5 tap13 tap16 sky130_fd_pr__res_generic_po w=2 l=6
-xs6 tap16 tap19 sky130_fd_pr__res_generic_po w=2 l=6
-xs7 tap19 tap22 sky130_fd_pr__res_generic_po w=2 l=6
-xs8 tap22 tap25 sky130_fd_pr__res_generic_po w=2 l=6
-xs9 tap25 tap28 sky130_fd_pr__res_generic_po w=2 l=6
-xs10 tap28 tap31 sky130_fd_pr__res_generic_po w=2 l=6
-xs11 tap31 tap34 sky130_fd_pr__res_generic_po w=2 l=6
-xs12 tap34 tap37 sky130_fd_pr__res_generic_po w=2 l=6
-xs13 tap37 vrefh sky130_fd_pr__res_generic_po w=2 l=4
-xu1 vhp vhn tap1 tap37 nbias vdda 0 standin_unit m=3
-xu4 vhp vhn tap4 tap34 nbias vdda 0 standin_unit m=3
-xu7 vhp vhn tap7 tap31 nbias vdda 0 standin_unit m=3
-xu10 vhp vhn tap10 tap28 nbias vdda 0 standin_unit m=3
-xu13 vhp vhn tap13 tap25 nbias vdda 0 standin_unit m=3
-xu16 vhp vhn tap16 tap22 nbias vdda 0 standin_unit m=3
-xu19 vhp vhn tap19 tap19 nbias vdda 0 standin_unit m=3
-xu22 vhp vhn tap22 tap16 nbias vdda 0 standin_unit m=3
-xu25 vhp vhn tap25 tap13 nbias vdda 0 standin_unit m=3
-xu28 vhp vhn tap28 tap10 nbias vdda 0 standin_unit m=3
-xu31 vhp vhn tap31 tap7 nbias vdda 0 standin_unit m=3
-xu34 vhp vhn tap34 tap4 nbias vdda 0 standin_unit m=3
-xu37 vhp vhn tap37 tap1 nbias vdda 0 standin_unit m=3
-xmirror nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-.subckt standin_unit vhp vhn tapp tapn nbias vdda vss
-xa outn vhp tailp vss sky130_fd_pr__nfet_01v8 w=11 l=0.75 ad=3.19 as=3.19 pd=22.58 ps=22.58
-xb outp tapp tailp vss sky130_fd_pr__nfet_01v8 w=11 l=0.75 ad=3.19 as=3.19 pd=22.58 ps=22.58
-xc outp vhn tailn vss sky130_fd_pr__nfet_01v8 w=11 l=0.75 ad=3.19 as=3.19 pd=22.58 ps=22.58
-xd outn tapn tailn vss sky130_fd_pr__nfet_01v8 w=11 l=0.75 ad=3.19 as=3.19 pd=22.58 ps=22.58
-xtp tailp nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtn tailn nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrp vdda outp vss sky130_fd_pr__res_high_po w=0.35 l=1.7
-xrn vdda outn vss sky130_fd_pr__res_high_po w=0.35 l=1.7
-.ends standin_unit
+* ARRAY LOAD
+* Bias, ladder, array and the 31 second preamplifiers as the converter
+* instantiates them, powered up
+xbias pd nbias vdda 0 bias
+cwbias nbias 0 150f
+xladder vrefh vrefl tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tp15 tp16 tp17
++ tp18 tp19 tp20 tp21 tp22 tp23 tp24 tp25 tp26 tp27 tp28 tp29 tp30 tp31 tp32 tp33 tp34 tp35 tp36
++ tp37 tp38 tn0 tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 tn9 tn10 tn11 tn12 tn13 tn14 tn15 tn16 tn17 tn18
++ tn19 tn20 tn21 tn22 tn23 tn24 tn25 tn26 tn27 tn28 tn29 tn30 tn31 tn32 tn33 tn34 tn35 tn36 tn37
++ tn38 ladder
+xarray vhp vhn tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tp15 tp16 tp17 tp18
++ tp19 tp20 tp21 tp22 tp23 tp24 tp25 tp26 tp27 tp28 tp29 tp30 tp31 tp32 tp33 tp34 tp35 tp36 tp37
++ tp38 tn0 tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 tn9 tn10 tn11 tn12 tn13 tn14 tn15 tn16 tn17 tn18 tn19
++ tn20 tn21 tn22 tn23 tn24 tn25 tn26 tn27 tn28 tn29 tn30 tn31 tn32 tn33 tn34 tn35 tn36 tn37 tn38 op1
++ op2 op3 op4 op5 op6 op7 op8 op9 op10 op11 op12 op13 op14 op15 op16 op17 op18 op19 op20 op21 op22
++ op23 op24 op25 op26 op27 op28 op29 op30 op31 on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11 on12
++ on13 on14 on15 on16 on17 on18 on19 on20 on21 on22 on23 on24 on25 on26 on27 on28 on29 on30 on31
++ nbias vdda 0 array
+xpre1 op1 on1 p2p1 p2n1 nbias vdda 0 preamp2
+xpre2 op2 on2 p2p2 p2n2 nbias vdda 0 preamp2
+xpre3 op3 on3 p2p3 p2n3 nbias vdda 0 preamp2
+xpre4 op4 on4 p2p4 p2n4 nbias vdda 0 preamp2
+xpre5 op5 on5 p2p5 p2n5 nbias vdda 0 preamp2
+xpre6 op6 on6 p2p6 p2n6 nbias vdda 0 preamp2
+xpre7 op7 on7 p2p7 p2n7 nbias vdda 0 preamp2
+xpre8 op8 on8 p2p8 p2n8 nbias vdda 0 preamp2
+xpre9 op9 on9 p2p9 p2n9 nbias vdda 0 preamp2
+xpre10 op10 on10 p2p10 p2n10 nbias vdda 0 preamp2
+xpre11 op11 on11 p2p11 p2n11 nbias vdda 0 preamp2
+xpre12 op12 on12 p2p12 p2n12 nbias vdda 0 preamp2
+xpre13 op13 on13 p2p13 p2n13 nbias vdda 0 preamp2
+xpre14 op14 on14 p2p14 p2n14 nbias vdda 0 preamp2
+xpre15 op15 on15 p2p15 p2n15 nbias vdda 0 preamp2
+xpre16 op16 on16 p2p16 p2n16 nbias vdda 0 preamp2
+xpre17 op17 on17 p2p17 p2n17 nbias vdda 0 preamp2
+xpre18 op18 on18 p2p18 p2n18 nbias vdda 0 preamp2
+xpre19 op19 on19 p2p19 p2n19 nbias vdda 0 preamp2
+xpre20 op20 on20 p2p20 p2n20 nbias vdda 0 preamp2
+xpre21 op21 on21 p2p21 p2n21 nbias vdda 0 preamp2
+xpre22 op22 on22 p2p22 p2n22 nbias vdda 0 preamp2
+xpre23 op23 on23 p2p23 p2n23 nbias vdda 0 preamp2
+xpre24 op24 on24 p2p24 p2n24 nbias vdda 0 preamp2
+xpre25 op25 on25 p2p25 p2n25 nbias vdda 0 preamp2
+xpre26 op26 on26 p2p26 p2n26 nbias vdda 0 preamp2
+xpre27 op27 on27 p2p27 p2n27 nbias vdda 0 preamp2
+xpre28 op28 on28 p2p28 p2n28 nbias vdda 0 preamp2
+xpre29 op29 on29 p2p29 p2n29 nbias vdda 0 preamp2
+xpre30 op30 on30 p2p30 p2n30 nbias vdda 0 preamp2
+xpre31 op31 on31 p2p31 p2n31 nbias vdda 0 preamp2
 
 .csparam tclk={tclk}
 .csparam fullscale={fullscale}
@@ -112,19 +134,29 @@ xrn vdda outn vss sky130_fd_pr__res_high_po w=0.35 l=1.7
 .csparam sinebin={sinebin}
 .csparam jsine={jsine}
 .csparam warmup={warmup}
-.csparam levels=5
-.csparam cycles=3
+.csparam levels=7
+.csparam cycles={cycles}
 .csparam tstop={(jsine+nsine-1)*tclk+2.2n}
 
 .control
 set num_threads=1
-save clk clk_latch vhp vhn sp sn vcm
+save clk clk_latch vhp vhn sp sn vcm nbias
++ vinp vinn phi1 phi1e phi2 vdda
++ xtha.pa xtha.ckb xtha.ck xtha.cka xtha.c1 xtha.c2 xtha.gb
++ xtha.d1 xtha.g2n xtha.d3 xtha.g2p xtha.tp xtha.tn
++ xtha.xsp.g xtha.xsp.top xtha.xsp.bot xtha.xsp.x xtha.xsp.off xtha.xsp.m
++ xtha.xsn.g xtha.xsn.top xtha.xsn.bot xtha.xsn.x xtha.xsn.off xtha.xsn.m
 tran 20p $&tstop 0 50p
 
-* WAVEFORMS AND PLAN FOR murflash.tha
+* WAVEFORMS, NODE VOLTAGES AND PLAN FOR murflash.tha
 set wr_vecnames
 set wr_singlescale
 wrdata tha_wave.txt v(clk) v(clk_latch) v(vhp) v(vhn) v(sp) v(sn) v(vcm)
+wrdata tha_nodes.txt v(vinp) v(vinn) v(vcm) v(phi1) v(phi1e) v(phi2) v(vhp) v(vhn) v(vdda)
++ v(xtha.pa) v(xtha.ckb) v(xtha.ck) v(xtha.cka) v(xtha.c1) v(xtha.c2) v(xtha.gb)
++ v(xtha.d1) v(xtha.g2n) v(xtha.d3) v(xtha.g2p) v(xtha.tp) v(xtha.tn)
++ v(xtha.xsp.g) v(xtha.xsp.top) v(xtha.xsp.bot) v(xtha.xsp.x) v(xtha.xsp.off) v(xtha.xsp.m)
++ v(xtha.xsn.g) v(xtha.xsn.top) v(xtha.xsn.bot) v(xtha.xsn.x) v(xtha.xsn.off) v(xtha.xsn.m)
 wrdata tha_plan.txt tclk fullscale warmup levels cycles jsine nsine sinebin
 rusage totaltime
 .endc

@@ -17,14 +17,14 @@ XMop1 norm pd vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.49 as=0.49 pd
 XMop2 boost pddb norm vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ stacked pull-up, twice the inverter
 
 * BETA MULTIPLIER
-XMn1 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ tail current density, L of the tails
-XMn2 pgate ngate rdeg vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ K = 4
-XRdeg rdeg vss vss sky130_fd_pr__res_high_po w=0.69 l=12.1 $ sets 40 uA in a tail at typical
-XMp1 ngate pgate vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 3 of 16 output fingers
-XMp2 pgate pgate vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 3 of 16 output fingers
+XMn1 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 30 um2 for matching; W/L keeps the old inversion level and its corner spread
+XMn2 pgate ngate rdeg vss sky130_fd_pr__nfet_01v8 w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ K = 4
+XRdeg rdeg vss vss sky130_fd_pr__res_high_po w=4 l=8.5 $ sets 40 uA in a tail at typical; 34 um2 holds its mismatch to 0.35 %
+XMp1 ngate pgate vdda vdda sky130_fd_pr__pfet_01v8 w=36 l=1.2 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 43 um2 for matching; at L = 2 the release took about 90 ns
+XMp2 pgate pgate vdda vdda sky130_fd_pr__pfet_01v8 w=36 l=1.2 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ as XMp1
 
 * START-UP
-XMs1 pgate kick sut vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pulls pgate low with about twice the core current
+XMs1 pgate kick sut vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls pgate low with about twice the core current
 XMs2 sut pdb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cuts the kick path in power-down
 XMs3 kick ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ends the kick once the loop conducts
 XMs4 kick pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ arms the kick in power-down
@@ -36,11 +36,11 @@ XMq2 ngate pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 XMq3 nbias pd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ empties 2 pF of tail gates in a few ns
 
 * NBIAS OUTPUT
-XMp3 nbias pgate vdda vdda sky130_fd_pr__pfet_01v8 w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 16 fingers, 105 uA
-XMn3 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two tail units
+XMp3 nbias pgate vdda vdda sky130_fd_pr__pfet_01v8 w=72 l=1.2 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ two XMp2 units
+XMn3 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ four tail units, 8 um2 against the mean tail
 
 * BOOST SLICES
-XMb1 bsw ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a quarter of the output branch, small to spare ngate
+XMb1 bsw ngate vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ a quarter of the core branch, L of XMn1
 XMb2 bdiode boost bsw vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ enable on the drain side, which disturbs ngate least
 XMb3 bdiode bdiode vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ short, so its own node settles in under a ns
 XMb4 nbias bdiode vdda vdda sky130_fd_pr__pfet_01v8 w=52 l=0.25 ad=15.08 as=15.08 pd=104.58 ps=104.58 $ three output slices, trimmed for the drain voltages of the copy

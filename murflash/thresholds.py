@@ -16,8 +16,9 @@ SWEEP = (-0.55, 0.55)
 SWEEP_TIME = 2e-6          # slow enough that the preamps lag by under 0.02 LSB
 LATCH_RANGE = 0.08       # bisection span either side of zero, V
 LATCH_STEPS = 8
-SOURCE_RESISTANCE = 12e3  # preamp2 load, each side
+SOURCE_RESISTANCE = 6e3   # preamp2 load, each side
 PERIOD = 3.3333e-9
+TAILS = 2 * 39 + CHANNELS  # two tails in each array unit, one in each second preamplifier
 
 TAPS = " ".join(f"tp{i}" for i in range(39)) + " " + " ".join(f"tn{i}" for i in range(39))
 OUTPUTS = " ".join(f"op{k}" for k in range(1, 32)) + " " + " ".join(f"on{k}" for k in range(1, 32))
@@ -44,11 +45,12 @@ def preamp_deck(header, netlist):
     lines = [
         "thresholds: slow input sweep of the array and second preamplifier",
         f".include {header}", f".include {netlist}",
-        "Vdda vdda 0 {vdd}", "Vpd pd 0 0",
+        # The bias has its own supply, so all the current of vdda flows through the tails.
+        "Vdda vdda 0 {vdd}", "Vddb vddb 0 {vdd}", "Vpd pd 0 0",
         "Vrefh vrefh 0 1.5625", "Vrefl vrefl 0 0.9375",
         f"Vid vid 0 PWL(0 {SWEEP[0]} {SWEEP_TIME:g} {SWEEP[1]})",
         f"Ehp vhp 0 vol='{VCM}+v(vid)/2'", f"Ehn vhn 0 vol='{VCM}-v(vid)/2'",
-        "Xbias pd nbias vdda 0 bias",
+        "Xbias pd nbias vddb 0 bias",
         f"Xladder vrefh vrefl {TAPS} ladder",
         f"Xarray vhp vhn {TAPS} {OUTPUTS} nbias vdda 0 array",
     ]
@@ -58,7 +60,7 @@ def preamp_deck(header, netlist):
     # A transient sweep: a DC sweep needed gmin stepping at every point with the bias attached.
     lines += [".control", "set num_threads=1", "set wr_singlescale",
               f"tran 1n {SWEEP_TIME:g}",
-              f"wrdata preamp.txt v(vid) {differences} {commons}", ".endc", ".end"]
+              f"wrdata preamp.txt v(vid) {differences} {commons} i(vdda)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -102,6 +104,16 @@ def crossing(vid, difference, level=0.0):
     return vid[i] - shifted[i] * (vid[i + 1] - vid[i]) / (shifted[i + 1] - shifted[i])
 
 
+def tail_current(vid, supply):
+    """Mean tail current at mid-scale, from the current into vdda, which flows through the tails alone."""
+    if vid.size < 2 or not np.all(np.isfinite(supply)):
+        raise SimulationError("no supply current in preamp.txt")
+    current = np.interp(0.0, vid, supply) / TAILS
+    if not current > 0:
+        raise SimulationError(f"the tails draw {current * 1e6:.3g} uA each")
+    return current
+
+
 def thresholds(vid, differences, offsets):
     return np.array([crossing(vid, differences[:, k], offsets[k]) for k in range(CHANNELS)])
 
@@ -123,9 +135,10 @@ def main():
     try:
         run_deck(folder, "preamp", preamp_deck(header, netlist))
         data = np.loadtxt(folder / "preamp.txt", ndmin=2)
-        if data.shape[1] != 2 * CHANNELS + 2:
+        if data.shape[1] != 2 * CHANNELS + 3:
             raise SimulationError("preamp.txt has the wrong number of columns")
-        vid, differences, commons = data[:, 1], data[:, 2:CHANNELS + 2], data[:, CHANNELS + 2:] / 2
+        vid, differences, commons = data[:, 1], data[:, 2:CHANNELS + 2], data[:, CHANNELS + 2:2 * CHANNELS + 2] / 2
+        tail = tail_current(vid, -data[:, -1])
         plain = thresholds(vid, differences, np.zeros(CHANNELS))
         common_mode = np.array([np.interp(plain[k], vid, commons[:, k]) for k in range(CHANNELS)])
         gains = np.array([np.interp(plain[k], vid, np.gradient(differences[:, k], vid)) for k in range(CHANNELS)])
@@ -148,6 +161,7 @@ def main():
     print(f"threshold_sigma_lsb = {np.std((final - ideal) / LSB):.6g}")
     print(f"gain_mid = {gains[15]:.6g}")
     print(f"latch_offset_sigma_mv = {np.std(offsets) * 1e3:.6g}")
+    print(f"tail_current_ua = {tail * 1e6:.6g}")
     return 0
 
 

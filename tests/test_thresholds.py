@@ -45,3 +45,15 @@ def test_latch_offsets_read_from_log():
 def test_garbled_latch_log_fails(log):
     with pytest.raises(thresholds.SimulationError):
         thresholds.latch_offsets(log)
+
+
+def test_tail_current_is_the_supply_current_shared_by_the_tails_at_mid_scale():
+    vid = np.linspace(-0.55, 0.55, 111)
+    supply = thresholds.TAILS * 40e-6 * (1 + 0.1 * vid)
+    assert thresholds.tail_current(vid, supply) == pytest.approx(40e-6)
+
+
+@pytest.mark.parametrize("supply", [np.full(111, np.nan), np.zeros(111), np.full(111, -1e-3)])
+def test_missing_tail_current_fails(supply):
+    with pytest.raises(thresholds.SimulationError):
+        thresholds.tail_current(np.linspace(-0.55, 0.55, 111), supply)
