@@ -7,6 +7,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: encoder-cosim encoder-netlist
 
 include mk/encoder.mk
+include mk/layout.mk
+include mk/sweeps.mk
 
 # TESTS
 test: all pytest signoff

@@ -1,7 +1,7 @@
 power: whole converter with the encoder's cell netlist, sine near 140 MHz, 10 cycles
 .param vdd=1.8 vddd=1.8
 .param cm=1.25 refh=1.5625 refl=0.9375
-.param period=3.3333n cycles=59 record=128 amplitude=0.86 start=10n
+.param period=3.3333n cycles=59 record=128 amplitude=1.0 start=10n
 .param fin={cycles/(record*period)} measured=10 stop={start+measured*period}
 
 .include $ROOT/cells/adc.spice

@@ -1,6 +1,6 @@
 ramp400: whole converter at 400 MS/s, differential ramp at four samples per code
 .param vdd=1.8 vddd=1.8
-.param period=2.5n samples=144 span=1.70 start=10n
+.param period=2.5n samples=156 span=2.10 start=10n
 .param stop={start+(samples+5)*period}
 
 .include $ROOT/cells/adc.spice

@@ -1,6 +1,6 @@
 sine: whole converter, coherent sine near 140 MHz
 .param vdd=1.8 vddd=1.8
-.param period=3.3333n cycles=59 record=128 amplitude=0.86 start=10n
+.param period=3.3333n cycles=59 record=128 amplitude=1.0 start=10n
 .param fin={cycles/(record*period)} stop={start+(record+5)*period}
 
 .include $ROOT/cells/adc.spice

@@ -1,6 +1,6 @@
 wakeup: whole converter, DC input, power-down released
 .param vdd=1.8 vddd=1.8
-.param period=3.3333n release=10n vid=0.2 stop={release+110n}
+.param period=3.3333n release=10n vid=0.2 stop={release+75n}
 
 .include $ROOT/cells/adc.spice
 .include $ROOT/benches/encoder.inc

@@ -21,7 +21,7 @@ The plan was reviewed before any circuit was drawn. Each line below is a fault t
      - Preamp2 was sized from the averaged array unit divided by A1 squared, so it added 2.9 mV referred to the input against a 1.5 mV share, and endpoint DNL missed 0.5 LSB in a 6-seed run.
      - high
      - Eq. (4) of the Lin, Chang and Liu paper applied stage by stage, so every stage adds the same referred offset. The averaging calculation prints each stage's gate area (array 9.75 um2, preamp2 4.5 um2).
-     - ``make averaging`` and tests/test_averaging.py; thresholds bench (dnl, inl) over 6 seeds at 4 corners
+     - ``make averaging`` and tests/test_averaging.py; thresholds bench (dnl, inl) over 6 seeds at 4 corners; ``make mismatch`` over 100 seeds at ss_cold, recorded in doc/mismatch.md
    * - R3
      - With every tail off, each StrongARM sees zero input and an SR latch can rest at mid-rail, about 1.2 mA over 62 gates against a 10 uA limit.
      - high
@@ -61,7 +61,7 @@ The plan was reviewed before any circuit was drawn. Each line below is a fault t
      - With VDDA at 1.62 V and VDDD at 1.98 V, PMOS gates sit 0.36 V short of their rail, drawing 12 to 120 uA over 62 gates.
      - medium
      - Everything but the encoder runs on VDDA, with level shifters on pd, t[30:0] and clk_dig.
-     - make target with VDDA and VDDD apart (not built yet, listed in signoff/pending)
+     - ``make supplies``: powerdown and wakeup benches with VDDA and VDDD at 1.62 and 1.98 V both ways, recorded in doc/supplies_apart.md
    * - R11
      - Through d_cosim the encoder draws no supply current, so power figures would leave it out.
      - medium
@@ -89,3 +89,55 @@ A second reading of the plan, without simulation, added two cases about the mode
      - high
      - The model takes the complete thresholds (array, preamp2 and latch) of every fixed-seed sample from the thresholds testbench at the same corner and reports the lowest SNDR.
      - model item in signoff/pending (not built yet)
+
+The first converter was then read as a review reads it, from the netlists, the testbenches and the waveforms of a clean-clone CI run, with converter runs outside CI where a case needed one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - A converter that never wakes reads its power-down code to the end of the record, settles at once, and passed the wake-up figure with 3.3 ns.
+     - high
+     - The wake-up figure fails unless the final code is within one code of the ideal code for the same DC input and differs from the code read in power-down.
+     - wakeup bench, row ``wakeup_final_code`` at every corner; tests/test_measure.py (a record that never wakes must raise)
+   * - R15
+     - With the T/H crossing swapped, ramp and sine still hit every code and the DC rows bypass the T/H, so an inverted converter passed every row.
+     - medium
+     - ``ramp.code_error_max`` is held at one code or less.
+     - ramp bench, row ``ramp_code_error`` at every corner
+   * - R16
+     - The README gave 1.43 Vpp from the T/H testbench's stand-in load, while the converter's own ramps put its full scale at 1.50 to 1.61 Vpp, so an input at the stated full scale missed the end codes.
+     - medium
+     - The full scale is taken from the converter's own ramp (``ramp.full_scale_vpp``, end thresholds scaled to 32 codes) and stated in the README.
+     - ramp bench, README ports table
+   * - R17
+     - At ff_hot the bootstrap devices saw 2.2 to 2.5 V entering hold, and xx1 2.23 V at the start of track.
+     - medium
+     - The bootstrap bottom plate is grounded together with the gate pull-down, the input switch's well follows the bottom plate, the hold switch is driven by an inverter instead of a NOR with a floating stack node, and the drivers hold their rails harder. The largest voltage lasting 50 ps fell from 2.5 V to 2.02 V at ff_hot, still above 1.98 V, so the row stays open in signoff/pending.
+     - tha bench, row ``tha_device_voltage`` at every corner
+   * - R18
+     - The T/H testbench loaded the T/H with a stand-in array from an ideal bias, drove 1.4 Vpp and read settled samples only.
+     - medium
+     - The testbench loads the T/H with the real bias, ladder, array and second preamplifiers, drives the converter's full scale and reads the first held sample after each step.
+     - tha bench, all its rows
+   * - R19
+     - After a full-scale input step the first held sample read one code toward the previous level at ss_cold.
+     - high
+     - The track loop (50 ohm source, input switch and bottom-plate short) charged 3 pF with about 0.27 ns at ss_cold. The sampling capacitors are now 2.2 pF, the bottom-plate short is 1.5 times wider, the bootstrap starts one gate earlier and the hold switch stays on until the bottom plates are shorted. The T/H gain falls to 0.54 at tt, so the converter's full scale is about 1.85 Vpp.
+     - tha bench, row ``tha_step_settling`` at every corner
+   * - R20
+     - The core pair of the bias (0.75 um2) worked against 0.12 V across its resistor, so one mismatch seed gave a tail current 33 % above the rest.
+     - medium
+     - The core devices and mirrors were sized for matching (sigma 2.3 % at tt, 2.9 % at ss_cold), the bias testbench measures the mean of the 109 tails, and the thresholds bench prints the tail current of every sample.
+     - bias bench, rows ``bias_tail_current_*`` (six samples, each corner within 10 % of its own value)
+   * - R21
+     - The clocked converter bowed by 0.40 LSB at tt and 0.65 LSB at ss_cold (best fit) while its DC thresholds were straight, because the array and second preamplifier were still settling from the zero input of track when the latch decided.
+     - high
+     - Array loads and averaging resistors of 3 kohm with 80 uA tails, and second-preamplifier loads of 6 kohm with 80 uA tails. An ideal held step to each threshold left 0.29 LSB at the decision at ss_cold before and 0.02 LSB after, with the gain unchanged.
+     - ramp bench, row ``ramp_inl_fit`` (best-fit INL at the pins, 0.3 LSB or less at every corner)

@@ -12,7 +12,7 @@ from murflash import spectrum
 BITS = 5
 CODES = 2 ** BITS
 LATENCY = 3                 # clk_dig cycles from sample to registered code
-FULL_SCALE_INPUT = 1.0 / 0.64  # differential Vpp at the pins: 1 Vpp at the array over the T/H gain with the array as its load
+FULL_SCALE_INPUT = 1.0 / 0.54  # differential Vpp at the pins: 1 Vpp at the array over the T/H gain with the array as its load
 
 
 class MeasureError(Exception):
@@ -103,6 +103,35 @@ def code_near(inputs, codes, value):
     return int(np.asarray(codes)[np.argmin(np.abs(np.asarray(inputs) - value))])
 
 
+def ideal_code(value):
+    """Code of an ideal quantiser over the converter's own full scale at the pins."""
+    return int(np.clip(np.floor(value / FULL_SCALE_INPUT * CODES) + CODES // 2, 0, CODES - 1))
+
+
+def ramp_thresholds(inputs, codes):
+    """Input at each of the 31 transitions of a rising ramp, placed by the count of codes below it."""
+    inputs, codes = np.asarray(inputs, float), np.asarray(codes)
+    if inputs.size != codes.size or inputs.size < 4 * CODES:
+        raise MeasureError("ramp thresholds need one input for each code read, and four samples a code")
+    inputs = np.sort(inputs)
+    below = np.array([np.count_nonzero(codes < code) for code in range(1, CODES)])
+    if below[0] == 0 or below[-1] == codes.size:
+        raise MeasureError("the ramp does not reach both end codes")
+    return (inputs[below - 1] + inputs[below]) / 2
+
+
+def best_fit_inl(thresholds):
+    """Largest |INL| in LSB against the least-squares line through the thresholds."""
+    thresholds = np.asarray(thresholds, float)
+    if thresholds.shape != (CODES - 1,) or not np.all(np.isfinite(thresholds)):
+        raise MeasureError(f"linearity needs {CODES - 1} finite thresholds")
+    index = np.arange(CODES - 1)
+    slope, offset = np.polyfit(index, thresholds, 1)
+    if slope <= 0:
+        raise MeasureError("thresholds fall from first to last, so the sense is inverted")
+    return float(np.max(np.abs((thresholds - offset) / slope - index)))
+
+
 # LINEARITY FROM THRESHOLDS
 
 def endpoint_linearity(thresholds):
@@ -165,7 +194,12 @@ def post_ramp(folder):
     time, columns = read_table(folder / "codes.txt", CODE_COLUMNS)
     inputs, codes, _ = sampled_codes(time, columns, float(np.max(columns["clk"])), start=0.0)
     counts = histogram(codes)
-    return {
+    linearity = {}
+    if counts.min():
+        thresholds = ramp_thresholds(inputs, codes)
+        linearity = {"inl_fit_lsb": best_fit_inl(thresholds),
+                     "full_scale_vpp": (thresholds[-1] - thresholds[0]) * CODES / (CODES - 2)}
+    return linearity | {
         "missing_codes": missing_codes(codes),
         "code_error_max": code_error(inputs, codes),
         "code_quarter_fs": code_near(inputs, codes, FULL_SCALE_INPUT / 4),
@@ -190,8 +224,19 @@ def post_wakeup(folder):
     release = crossings(time, columns["pd"], float(np.max(columns["pd"])) / 2, rising=False)
     if release.size != 1:
         raise MeasureError(f"pd fell {release.size} times, not once")
-    _, codes, read = sampled_codes(time, columns, float(np.max(columns["clk"])))
-    return {"wake_ns": wake_time(read, codes, release[0]) * 1e9, "final_code": int(codes[-1])}, None
+    inputs, codes, read = sampled_codes(time, columns, float(np.max(columns["clk"])))
+    sampled = read - (LATENCY + 0.5) * float(np.median(np.diff(read)))
+    asleep = codes[sampled < release[0]]
+    if asleep.size == 0:
+        raise MeasureError("no code was sampled in power-down")
+    expected = ideal_code(float(np.median(inputs)))
+    final_error = abs(int(codes[-1]) - expected)
+    # A converter that never wakes shows its power-down code for ever and settles at once.
+    if final_error > 1 or int(codes[-1]) == int(asleep[-1]):
+        raise MeasureError(f"final code {codes[-1]} against {expected} for the input and {asleep[-1]} in power-down: "
+                           "the converter did not wake")
+    return {"wake_ns": wake_time(read, codes, release[0]) * 1e9, "final_code": int(codes[-1]),
+            "final_code_error": final_error, "powerdown_code": int(asleep[-1])}, None
 
 
 def logged_value(text, name):

@@ -4,11 +4,14 @@ import pytest
 from murflash import measure
 
 
-def ideal_codes(inputs, lsb=1.0 / 0.72 / 32):
+LSB = measure.FULL_SCALE_INPUT / 32
+
+
+def ideal_codes(inputs, lsb=LSB):
     return np.clip(np.floor(np.asarray(inputs) / lsb) + 16, 0, 31).astype(int)
 
 
-def ramp(count=144, span=1.52):
+def ramp(count=144, span=1.09 * measure.FULL_SCALE_INPUT):
     return np.linspace(-span / 2, span / 2, count)
 
 
@@ -111,7 +114,7 @@ def test_crossings_direction():
     assert measure.crossings(time, signal, 0.5, rising=False).size == 0
 
 
-def write_codes(path, inputs, codes, period=1e-9):
+def write_codes(path, inputs, codes, period=1e-9, pd=None):
     rows = []
     steps = 20
     for n in range(len(inputs) + measure.LATENCY + 2):
@@ -122,7 +125,7 @@ def write_codes(path, inputs, codes, period=1e-9):
             shown = codes[min(sample, len(codes) - 1)] if sample >= 0 else 0
             vid = inputs[min(n, len(inputs) - 1)]
             bits = [1.8 * ((shown >> b) & 1) for b in range(5)]
-            rows.append([t, clk, vid, 1.8, *bits])
+            rows.append([t, clk, vid, 1.8, *bits] + ([] if pd is None else [1.8 * (t < pd)]))
     np.savetxt(path, rows)
 
 
@@ -134,6 +137,101 @@ def test_ramp_post_reads_waveforms(tmp_path):
     assert figures["missing_codes"] == 0
     assert figures["code_error_max"] <= 1
     assert counts.sum() == figures["samples"]
+
+
+def test_ramp_post_gives_best_fit_inl(tmp_path):
+    inputs = ramp()
+    write_codes(tmp_path / "codes.txt", inputs, ideal_codes(inputs))
+    figures, _ = measure.post_ramp(tmp_path)
+    # four samples a code place each threshold within an eighth of an LSB
+    assert figures["inl_fit_lsb"] <= 0.13
+    assert figures["full_scale_vpp"] == pytest.approx(measure.FULL_SCALE_INPUT, rel=0.01)
+
+
+# RAMP LINEARITY
+
+def test_best_fit_inl_known_answer():
+    thresholds = np.arange(31, dtype=float)
+    thresholds[10] += 0.3
+    # the fitted line rises by 4 % of the step under it
+    assert measure.best_fit_inl(thresholds) == pytest.approx(0.287, abs=0.003)
+    thresholds[10] += 0.3
+    assert measure.best_fit_inl(thresholds) == pytest.approx(0.575, abs=0.003)
+
+
+def test_best_fit_inl_of_a_bow():
+    index = np.arange(31)
+    bow = 0.4 * ((index - 15) / 15) ** 2
+    # a parabola of height h leaves 2h/3 at its ends after the best line
+    assert measure.best_fit_inl(index * 2.0 + bow * 2.0) == pytest.approx(0.4 * 2 / 3, abs=0.02)
+
+
+def test_best_fit_inl_sees_inverted_sense():
+    with pytest.raises(measure.MeasureError):
+        measure.best_fit_inl(-np.arange(31.0))
+    with pytest.raises(measure.MeasureError):
+        measure.best_fit_inl(np.arange(30.0))
+
+
+def test_ramp_thresholds_of_ideal_quantiser():
+    inputs = ramp()
+    found = measure.ramp_thresholds(inputs, ideal_codes(inputs))
+    step = inputs[1] - inputs[0]
+    assert np.max(np.abs(found - (np.arange(1, 32) - 16) * LSB)) <= step / 2 + 1e-12
+
+
+def test_ramp_thresholds_see_a_moved_transition_in_both_orders():
+    inputs = ramp()
+    codes = ideal_codes(inputs)
+    moved = codes.copy()
+    moved[np.flatnonzero(codes == 20)[:2]] = 19
+    shift = measure.ramp_thresholds(inputs, moved) - measure.ramp_thresholds(inputs, codes)
+    assert shift[19] == pytest.approx(2 * (inputs[1] - inputs[0]))
+    shuffled = np.random.default_rng(1).permutation(inputs.size)
+    assert np.allclose(measure.ramp_thresholds(inputs[shuffled], moved[shuffled]), measure.ramp_thresholds(inputs, moved))
+
+
+def test_ramp_thresholds_need_both_end_codes():
+    inputs = ramp()
+    with pytest.raises(measure.MeasureError):
+        measure.ramp_thresholds(inputs, np.clip(ideal_codes(inputs), 1, 31))
+    with pytest.raises(measure.MeasureError):
+        measure.ramp_thresholds(inputs[:60], ideal_codes(inputs[:60]))
+
+
+# WAKE-UP RECORDS
+
+def test_wakeup_post_reads_the_release(tmp_path):
+    inputs = np.full(40, 0.2)
+    codes = np.full(40, measure.ideal_code(0.2))
+    codes[:15] = 0
+    write_codes(tmp_path / "codes.txt", inputs, codes, pd=10.2e-9)
+    figures, _ = measure.post_wakeup(tmp_path)
+    assert figures["final_code_error"] == 0
+    assert figures["powerdown_code"] == 0
+    assert 3 < figures["wake_ns"] < 9
+
+
+def test_wakeup_post_fails_a_converter_that_never_wakes(tmp_path):
+    inputs = np.full(40, 0.2)
+    write_codes(tmp_path / "codes.txt", inputs, np.zeros(40, dtype=int), pd=10.2e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.post_wakeup(tmp_path)
+
+
+def test_wakeup_post_fails_a_wrong_final_code(tmp_path):
+    inputs = np.full(40, 0.2)
+    codes = np.full(40, measure.ideal_code(0.2) + 3)
+    codes[:15] = 0
+    write_codes(tmp_path / "codes.txt", inputs, codes, pd=10.2e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.post_wakeup(tmp_path)
+
+
+def test_ideal_code_sense():
+    assert measure.ideal_code(measure.FULL_SCALE_INPUT / 4) == 24
+    assert measure.ideal_code(-measure.FULL_SCALE_INPUT / 4) == 8
+    assert measure.ideal_code(10.0) == 31
 
 
 def test_missing_waveform_file_fails(tmp_path):

@@ -10,6 +10,16 @@ Each entry is a failure met while building the first converter, with its cause a
 - **Forward-biased hold-switch wells.** Wells tied to the top plates conducted in track, when the plates are up to 0.7 V apart, and gave HD2 of -42 dBc at ff_hot. The wells now sit on the rails.
 - **Common-mode spread over corners.** A PMOS-heavy hold switch spread the held common mode by 26 mV. The hold switch is now mostly NMOS, so its charge tracks the input switches, and a 22 fF capacitor driven by a falling clock edge removes the rest.
 - **Bench artefact at -FS.** Power-up samples and a DC step inside the measured hold made the held common mode look asymmetric. The bench now runs three warm-up cycles and reads the second-to-last sample of each level.
+- **Testbench kinder than the converter.** A stand-in array without averaging resistors, an ideal bias, 1.4 Vpp of input and settled samples gave a gain of 0.70 and hid the memory of the previous sample. The testbench now loads the T/H with the bias, ladder, array and second preamplifiers of the converter, drives 1.6 Vpp (1.2 times that for the device voltages) and reads the first sample after each step.
+- **First sample after a full-scale step short by up to 1.4 LSB at ss_cold.** Of the 1.45 ns between phi2 falling and the sampling edge, about 0.65 ns went to the clock non-overlap, the driver chains and a bootstrap that waited three gates before releasing its bottom plate, and the 50 ohm source with 3 pF then settles with 0.3 ns at ss_cold. ck now comes two gates from phi1, xp lifts the bootstrap bottom plate to the input, and the hold switch stays on until the bottom plates are shorted, so each track starts from a zero difference, which brings the error to 0.55 LSB at ss_cold and 0.11 LSB at tt (still above the 0.1 LSB limit).
+- **Bootstrap overstress at ff_hot.** The gate was pulled down while top was still near vin + 0.8 VDDA, so xr2 and xg saw 2.2 to 2.5 V. bot is now grounded by ckb together with the gate pull-down and xg stays on until cka falls, which brings the largest lasting voltage on those devices to 2.08 V (still above 1.98 V).
+- **Held common mode moved by the later hold-switch release.** With the hold switch opening as the input switches close, its channel charge goes to the source and the held common mode fell by about 20 mV. The compensation capacitors and their drivers were removed.
+- **Input switch well tied to the input.** With the p-well of the bootstrapped switch on the input, its gate sat in accumulation over the well in hold, so a full-scale input step pulled the grounded gate to -0.19 V for 150 ps and put 2.07 V across xo1, xr2 and xg at ff_hot. The well now follows bot, which is the input in track and ground in hold.
+- **Overlap feedthrough into the bootstrap gate.** The overlap of xs and xi still pulled the gate 0.09 V below ground for longer than a 50 ps input step. A 20 fF capacitor from the opposite input cancels the differential part, because a wider gate pull-down that held the gate instead raised the held common mode by 30 to 40 mV at ff_hot.
+- **Track too slow for 3 pF at ss_cold.** The 50 ohm source, the input switch and the bottom-plate short charged 3 pF with about 0.27 ns, and a hold switch that opened as soon as the bottom plates were shorted left 0.6 LSB of the previous sample (0.3 LSB with 2.5 pF). The capacitors are now 2.2 pF, the short is 1.5 times wider and the hold switch opens about 0.1 ns later, which brings the error to 0.06 LSB at ss_cold and 0.08 LSB at ss_hot but lowers the gain to 0.54 at typical, so the testbench drives 1.9 Vpp.
+- **Floating stack node in the hold-switch NOR.** gb turned off the upper pfet of the NOR while its output was still high, and phi2 rising then lifted the stack node to 2.1 V, 0.11 V over VDDA at ff_hot. phi2 always lies within gb, so an inverter from gb now drives the hold switch.
+- **Driver outputs pushed past the rails.** At ff_hot the bootstrap switching pushed ck about 40 mV over VDDA for 100 ps at the start of track, and cka and the hold-switch pfet gate about 20 mV past a rail. xa2, xa5 and xd5 were made stronger on the side that holds the rail, which brings ck to 20 mV over VDDA, still above the 1.98 V limit together with bot falling below ground at the low end of the range.
+- **Early lift of the bootstrap bottom plate.** An nfet on ck from the input to bot, added to keep bot above ground at the start of track, lifted top before xg had joined it to the gate, so xr2 and xg saw 2.04 V at ff_hot. With pull-up pfets on x twice as wide it also slowed the track start and raised the first-sample error to 0.11 LSB at ss_hot, so both were taken out again.
 
 ## Bias
 
@@ -17,6 +27,11 @@ Each entry is a failure met while building the first converter, with its cause a
 - **300 ns start-up at ss_cold.** The kick device shorted pgate to ngate, which held the loop in a low-current state. The kick now pulls pgate to ground and is cleared by ngate.
 - **Tail current 12 % high during boost.** The extra diodes were switched in their drain path and the switch dropped voltage. They are now switched at the source with full gate drive and widened to W = 28 um.
 - **Numerical ripple in the release figure.** Trapezoidal integration of the capacitive currents gave 0.6 % ripple on the tail current, which upset the 1 % release figure. The bias testbench uses Gear integration.
+- **Tail current 27 % high on one mismatch seed.** The core pair of 0.75 um2 worked against 0.12 V across Rdeg and the PMOS mirror ran near gm/Id = 14, so one mismatch draw gave 51 uA against 36 to 40 uA at tt. The NMOS pair is now 40 times larger, the PMOS mirror 7 times and the output diode four tail units, which brings the sigma from about 10 % to 2.3 % at tt and 2.9 % at ss_cold.
+- **Corner spread from a strongly inverted core.** An NMOS pair at W/L = 2 had 0.19 V across Rdeg and half the mismatch sensitivity, but it moved the tail current to 24 uA at ss_cold and 73 uA at ff_hot. The pair keeps the old inversion level (W/L = 30) and gets its matching from area.
+- **Release of up to 140 ns with L = 2 um in the core.** The matched devices put about 3 pF on pgate and ngate, so the loop slewed for 35 ns and then settled with a time constant near 25 ns. The NMOS pair is now L = 1 um and the PMOS mirror L = 1.2 um at twice the core current, which gives 41 ns at most at ss_cold.
+- **Overshoot of 60 % after release at ss_cold.** A kick device of W = 4 um held pgate below its final value until ngate turned the kick off. The kick device is W = 2 um, which gives 24 % at ss_cold and 48 % on the worst seed.
+- **Bias figure included one tail's own mismatch.** The testbench measured a single tail, whose own threshold draw moves its current by about 2.4 % and has nothing to do with the bias. The measured tail has mult = 109, which scales only the kit's threshold draw, so it stands for the mean of the converter's 109 tails.
 
 ## Latch and level shifter
 
@@ -40,3 +55,14 @@ Each entry is a failure met while building the first converter, with its cause a
 - **Power-down figure read as failed.** A `.meas ... param=` card is evaluated a second time when the control block runs the analysis, and fails there, so ngspice printed the figure once as a number and once as failed. The power and powerdown testbenches now measure mean currents and voltages only, and murflash.measure forms the figures.
 - **CI far over its time aim.** Under a full load of eight runs on eight cores each ngspice run is about 2.5 times slower than alone (the kit's model set is large and the runs are limited by memory traffic). A whole-converter ramp of 507 ns then takes about 70 CPU-minutes, so CI takes about 80 minutes against an aim of 30. The cure is fewer devices in the repeated channel (the latch has 26 transistors and each level shifter 8) and shorter records.
 - **Power testbench too long for CI.** With the encoder as 107 kit cells (about 1,300 transistors) beside the converter, 40 clock cycles took about an hour of CPU even alone. The testbench now averages over 10 cycles after a 10 ns settling time, which covers 4.6 periods of the input sine.
+- **Clocked transfer bowed where the DC thresholds were straight.** The ramps read 0.40 LSB of best-fit INL at tt and 0.65 LSB at ss_cold, because the array (6 kohm loads, about 75 fF a node) and the second preamplifier (12 kohm) were still settling from the zero input of track when the latch decided. With an ideal held step to each threshold, 3 kohm array loads and averaging resistors and 6 kohm second-preamplifier loads, each at twice the tail current, leave 0.02 LSB at the decision at ss_cold instead of 0.29 LSB, and the moderate-inversion pairs keep the gain.
+- **Output equalisers fell short.** A PMOS switch across each array and second-preamplifier output pair, closed in track, only halved the shift (0.12 LSB at ss_cold), because the array's common settling mode still started from the saturated units at the ends. It was left out in favour of the faster loads, which need no extra clock phase.
+
+## Array layout
+
+- **Contact cuts collided between device instances.** Each pair and tail strip and its end dummies were separate generator cells that share a diffusion contact, and Magic cut the shared contacts in each cell on its own grid, which gave thousands of licon and mcon spacing errors. The unit is now drawn from instances and flattened, so each shared contact is cut once.
+- **Dummy gate contacts too close to the strip's diffusion.** The generators centre a device on its outline including the gate contact, so a device contacted on one side has its diffusion 0.155 um off its origin, and the dummies sat 0.31 um out of line with their strips (licon.14, poly.4). Every device is now placed by its diffusion centre.
+- **Latch-up rule LU.2 failed in the middle of the row.** The pairs and upper tails were more than 15 um from the guard ring, because the row is about 40 um tall. A substrate tap now runs the length of the row under vhp and vhn and joins the ring at both ends.
+- **Guard ring mcon and metal 1 broke the rules at the corners.** With full via coverage the ring's four mcon strips met at the corners (mcon.2, m1.1). The strips now cover 99 % of the long sides and 90 % of the short ones, and the continuous li ring joins them.
+- **Edits to the script did not reach the GDS.** Magic reads a cell from the working folder when a .mag of that name is there, so each run painted over the previous layout. The make target empties build/layout before every run.
+- **DC sweep of the extracted array took 3 s a point.** ngspice needed gmin stepping at every point of the sweep, so the four corners would have taken about four hours. The testbench now ramps the input over 2 us in a transient, which takes under a minute a corner and lags by about 0.1 mV.
