@@ -73,12 +73,17 @@ def read_plan(path):
     return plan
 
 
-def read_wave(path):
-    table = read_named_table(path, WAVE_COLUMNS)
+def read_voltages(path, names):
+    """Time and the named v(...) columns of a wrdata file, keyed by node."""
+    table = read_named_table(path, names)
     time = table["scale"]
     if np.any(np.diff(time) <= 0):
         raise ThaError(f"{path}: time does not increase")
-    return time, {name[2:-1]: table[name] for name in WAVE_COLUMNS}
+    return time, {name[2:-1]: table[name] for name in names}
+
+
+def read_wave(path):
+    return read_voltages(path, WAVE_COLUMNS)
 
 
 # HELD SAMPLES
@@ -264,12 +269,7 @@ def read_nodes(path):
     if not path.is_file():
         raise ThaError(f"{path} is missing")
     header = path.read_text().split("\n", 1)[0].split()
-    names = [name for name in header if name.startswith("v(")]
-    table = read_named_table(path, names)
-    time = table["scale"]
-    if np.any(np.diff(time) <= 0):
-        raise ThaError(f"{path}: time does not increase")
-    return time, {name[2:-1]: table[name] for name in names}
+    return read_voltages(path, [name for name in header if name.startswith("v(")])
 
 
 def stress(folder, plan):

@@ -235,20 +235,12 @@ def test_cell_without_transistors_fails(tmp_path, monkeypatch, capsys):
     assert status == 1 and f == {}
 
 
-def test_garbled_wave_fails(tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("name, line", [(tha.WAVE, 500), (tha.NODES, 700)])
+def test_garbled_table_fails(tmp_path, monkeypatch, capsys, name, line):
     write_files(tmp_path)
-    lines = (tmp_path / tha.WAVE).read_text().splitlines()
-    lines[500] = lines[500].replace("e", "x", 1)
-    (tmp_path / tha.WAVE).write_text("\n".join(lines))
-    status, f = run(tmp_path, monkeypatch, capsys)
-    assert status == 1 and f == {}
-
-
-def test_garbled_nodes_fail(tmp_path, monkeypatch, capsys):
-    write_files(tmp_path)
-    lines = (tmp_path / tha.NODES).read_text().splitlines()
-    lines[700] = lines[700].replace("e", "x", 1)
-    (tmp_path / tha.NODES).write_text("\n".join(lines))
+    lines = (tmp_path / name).read_text().splitlines()
+    lines[line] = lines[line].replace("e", "x", 1)
+    (tmp_path / name).write_text("\n".join(lines))
     status, f = run(tmp_path, monkeypatch, capsys)
     assert status == 1 and f == {}
 
@@ -261,21 +253,22 @@ def test_truncated_wave_fails(tmp_path, monkeypatch, capsys):
     assert status == 1 and f == {}
 
 
+def edit_plan(folder, index, value):
+    text = (folder / tha.PLAN).read_text().splitlines()
+    values = text[1].split()
+    values[index] = value
+    (folder / tha.PLAN).write_text(text[0] + "\n" + " ".join(values))
+
+
 def test_plan_with_wrong_level_count_fails(tmp_path, monkeypatch, capsys):
     write_files(tmp_path)
-    text = (tmp_path / tha.PLAN).read_text().splitlines()
-    values = text[1].split()
-    values[4] = "5"
-    (tmp_path / tha.PLAN).write_text(text[0] + "\n" + " ".join(values))
+    edit_plan(tmp_path, 4, "5")
     status, f = run(tmp_path, monkeypatch, capsys)
     assert status == 1 and f == {}
 
 
 def test_levels_out_of_order_fail(tmp_path, monkeypatch, capsys):
     write_files(tmp_path)
-    text = (tmp_path / tha.PLAN).read_text().splitlines()
-    values = text[1].split()
-    values[2] = "0.7"                          # full scale of the plan no longer that of the input
-    (tmp_path / tha.PLAN).write_text(text[0] + "\n" + " ".join(values))
+    edit_plan(tmp_path, 2, "0.7")              # full scale of the plan no longer that of the input
     status, f = run(tmp_path, monkeypatch, capsys)
     assert status == 1 and f == {}

@@ -40,8 +40,10 @@ power_ratio_preamp2 = 0.25
 |---|---|---|
 | dummies per end | 4 (N_NS = 9, capped by headroom; 2 would already meet 0.1 LSB) | 4 |
 | R1/R0 | 1 | 1 |
-| R0 | 5.2 kohm for A1 = 2 | 6.0 kohm (res_high_po 0.69 x 11.7 um) |
+| R0 | 5.2 kohm for A1 = 2 at 40 uA a tail | 3.0 kohm (res_high_po 0.69 x 5.85 um) at 80 uA a tail |
 | array input devices | 14.9 / 0.67 um (9.96 um2) | 15 / 0.65 um (9.75 um2) |
 | preamp2 input devices | 10 / 0.45 um (4.5 um2) | 10 / 0.45 um |
 
 R0 was raised from the calculated 5.2 kohm because the first DC sweep of the array with a 5.2 kohm load gave A1 = 1.74 at tt. The kit's devices at 20 uA and L = 0.65 um sit in moderate inversion, where gm is about 15 % below the square-law figure that eq. (11) corrects. The same sweep gave an edge error of 0.01 LSB, as the calculation predicts for four dummies.
+
+The loads were later halved and the tails doubled (R0 = R1 = 3 kohm, 80 uA, and 6 kohm with 80 uA in the second preamplifier), because the clocked converter needs its array and second preamplifier settled at the latch decision. The drop across R0 and the product gm R0 stay the same, so A1 and the averaging calculation above still hold. The extracted array gives A1 of 1.48 at ff_hot to 2.13 at ss_cold and an edge error of 0.015 LSB (signoff/array.toml, array_dc testbench).
