@@ -134,7 +134,7 @@ The first converter was then read as a review reads it, from the netlists, the t
    * - R20
      - The core pair of the bias (0.75 um2) worked against 0.12 V across its resistor, so one mismatch seed gave a tail current 33 % above the rest.
      - medium
-     - The core devices and mirrors were sized for matching (sigma 2.3 % at tt, 2.9 % at ss_cold), the bias testbench measures the mean of the 109 tails, and the thresholds bench prints the tail current of every sample.
+     - The core devices and mirrors were sized for matching (sigma 2.3 % at tt, 2.9 % at ss_cold), the bias testbench measures the mean of the 109 tails, and the thresholds bench prints the tail current of every sample. The corner spread of the constant-gm bias is kept: a tail carries 61.5 uA at ss_cold, 86 uA at tt and 124 uA at ff_hot (bias testbench, CI run), the worst array tail keeps about 83 mV above its saturation voltage at full scale at ss_cold (a hand check of the 80 uA tails), and at ff_hot the 1.44 times larger tail current puts the converter near 33 mW at 1.98 V (estimated from the 22.6 mW at tt, not simulated), inside the specification's 40 mW, which it holds at tt only.
      - bias bench, rows ``bias_tail_current_*`` (six samples, each corner within 10 % of its own value)
    * - R21
      - The clocked converter bowed by 0.40 LSB at tt and 0.65 LSB at ss_cold (best fit) while its DC thresholds were straight, because the array and second preamplifier were still settling from the zero input of track when the latch decided.

@@ -3,44 +3,49 @@
 murflash is a 5-bit, 300 MS/s flash ADC hard macro on SKY130 for the receive path of an optical-link chip. It digitises the equalised PAM4 eye for the DSP's adaptation loops. A bottom-plate track-and-hold feeds an array of four-input preamplifiers whose outputs are joined by a resistive averaging network, a second preamplifier per code, a StrongARM latch with an output latch per code, and a registered thermometer-to-Gray-to-binary encoder in SystemVerilog.
 
 ```
- vinp,vinn -->[ T/H ]--vhp,vhn (crossed)--> [ array: 31 + 2x4 averaging units ] --> [ preamp2 x31 ] --> [ StrongARM + SR x31 ] --LS--> t[30:0] --> [ encoder ] --> code[4:0]
+ vinp,vinn -->[ T/H ]--vhp,vhn (crossed)--> [ array: 31 + 2x4 averaging units, drawn ] --> [ preamp2 x31 ] --> [ StrongARM + SR x31 ] --LS--> t[30:0] --> [ encoder ] --> code[4:0]
  vcm ---------^                                ^ 78 taps                                                   ^ clk_latch                          ^ clk_dig
  vrefh,vrefl --> [ ladder: two res_generic_po strings of 40 segments ]
  clk --> [ clockgen ] --> phi1, phi1e, phi2, clk_latch, clk_dig --LS--> VDDD
  pd --LS--> [ beta-multiplier bias, start-up, boost ] --> nbias to every tail; pd also grounds every tail gate and resets every output latch
 ```
 
-Every analog block is a hand-written SPICE subcircuit in cells/, and cells/adc.spice joins them into `adc_analog`. Testbenches place the encoder beside it, either as its Verilator model through ngspice's d_cosim or as its Yosys netlist on the kit's sky130_fd_sc_hd cells where supply current counts.
+Every analog block is a hand-written SPICE subcircuit in cells/, and cells/adc.spice joins them into `adc_analog`. The averaging array is also drawn, by a Magic script from the kit's device generators (layout/array.tcl), and every testbench that holds the array simulates its capacitance extraction. Testbenches place the encoder beside it, either as its Verilator model through ngspice's d_cosim or as its Yosys netlist on the kit's sky130_fd_sc_hd cells where supply current counts.
 
 ## Sign-off
 
-The project is judged by `signoff`, the sign-off command installed on the design machines (`signoff help`). It is a tool this project needs but does not contain. `signoff run signoff/murflash.toml` runs every bench at every corner of the locked limits and prints a verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means every miss is on the open list, signoff/pending, which CI prints.
+The project is judged by `signoff`, the sign-off command installed on the design machines (`signoff help`). It is a tool this project needs but does not contain. `signoff run signoff/murflash.toml` runs every bench at every corner of the locked limits and prints a verdict on its last line, and `signoff run signoff/array.toml` holds the drawn array to DRC, LVS and a row of its own. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means every miss is on the open list, signoff/pending, which CI prints. Magic, netgen and KLayout must be on the path besides ngspice, Yosys, Verilator and Icarus.
 
 ```
-make            # encoder co-simulation library and cell netlist
-make test       # pytest, then signoff run on every configuration in signoff/ (CI runs this)
-make histogram  # ramp and sine at typical, with the code histogram
-make averaging  # averaging calculation and stage sizes
+make             # encoder co-simulation library and cell netlist
+make layout      # array layout from layout/array.tcl into build/layout
+make test        # pytest, then signoff run on every configuration in signoff/ (CI runs this)
+make histogram   # ramp and sine at typical, with the code histogram
+make averaging   # averaging calculation and stage sizes
+make crossed     # block testbenches at the crossings of the ranges, into doc/crossed_corners.md
+make supplies    # power-down and wake-up with VDDA and VDDD apart, into doc/supplies_apart.md
+make mismatch    # thresholds over 100 seeds at ss_cold, into doc/mismatch.md
+make layout-png  # doc/array_layout.png
 ```
 
 ## Results
 
-Figures from `signoff run signoff/murflash.toml` through `.ci/run` on a clean clone of the first commit of this version (the CI run), except where the run column says otherwise. Every analog figure is from the schematic (no layout is drawn yet), with junction areas and estimated wire loads. Mismatch rows hold six fixed-seed samples at each of the four locked corners (tt, ss_cold, ss_hot, ff_hot).
+Figures from `signoff run signoff/murflash.toml` through `.ci/run` on a clean clone of commit 9213b03 (the CI run), except where the run column says otherwise. Every bench that holds the averaging array simulates its capacitance extraction from the drawn layout. The other blocks are schematics with junction areas and estimated wire loads. Mismatch rows hold six fixed-seed samples at each of the four locked corners (tt, ss_cold, ss_hot, ff_hot). The CI run ended SIGNOFF FAIL on one row, ramp_inl_fit at ss_hot, which is now listed in signoff/pending, so the same run ends SIGNOFF OPEN on this version.
 
 | row | limit | worst figure | where | source | run |
 |---|---|---|---|---|---|
-| ramp_codes_typical (missing codes) | 0 | 0 (code error 1, a quarter of full scale gives code 23) | tt | schematic, encoder in d_cosim | CI |
-| sine_codes_typical (missing codes) | 0 | 0 (128 samples, 59 cycles, at least 2 hits a code) | tt | schematic, encoder in d_cosim | CI |
-| no_missing_code | 0 at every corner | 0 at every corner, at least 3 hits a code | all four | schematic | CI |
-| dnl | 0.5 LSB | 0.31 LSB | ss_cold sample 3 | schematic, DC sweep and latch bisection | CI |
-| inl | 0.6 LSB | 0.36 LSB | ss_cold sample 1 | schematic | CI |
-| psr | 40 dB min | 58.0 dB | ss_cold sample 6 | schematic, AC | CI |
-| wakeup | 100 ns | 23.3 ns | ss_cold and ss_hot | schematic | CI |
-| powerdown_current | 10 uA | 7.33 uA (VDDA 7.22, VDDD 0.11) | ff_hot | schematic, encoder cells | `signoff sim signoff/murflash.toml powerdown --corner ff_hot` |
-| power | 40 mW | 13.93 mW (VDDA 11.80, VDDD 1.13, references 1.00) | tt | schematic, encoder cells | `signoff sim signoff/murflash.toml power --corner tt`, 10-cycle record |
-| bias_startup_release | 100 ns | 25.6 ns | ss_cold | schematic | CI |
+| ramp_codes_typical (missing codes) | 0 | 0 (code error 1, a quarter of full scale gives code 23) | tt | extracted array, encoder in d_cosim | CI |
+| sine_codes_typical (missing codes) | 0 | 0 (128 samples, 59 cycles, at least 2 hits a code) | tt | extracted array, encoder in d_cosim | CI |
+| no_missing_code | 0 at every corner | 0 at every corner, at least 3 hits a code | all four | extracted array | CI |
+| dnl | 0.5 LSB | 0.34 LSB | ss_cold sample 6 | extracted array, DC sweep and latch bisection | CI |
+| inl | 0.6 LSB | 0.33 LSB | ss_hot sample 2 | extracted array | CI |
+| psr | 40 dB min | 59.2 dB | ss_cold sample 2 | extracted array, AC | CI |
+| wakeup | 100 ns | 36.7 ns | ss_hot | extracted array | CI |
+| powerdown_current | 10 uA | 7.21 uA (VDDA 7.09, VDDD 0.11) | ff_hot | extracted array, encoder cells | CI |
+| power | 40 mW | 22.6 mW (VDDA 20.5, VDDD 1.08, references 1.00) | tt | extracted array, encoder cells | CI |
+| bias_startup_release | 100 ns | 40.5 ns | ss_cold | schematic | CI |
 | bias_startup_ramp | 0.99 min | 1.000 | every corner | schematic | CI |
-| encoder_bench (failures) | 0 | 0 of 21093 vectors | | RTL, Verilator | CI |
+| encoder_bench (failures) | 0 | 0 | | RTL, Verilator | CI |
 | encoder_reset (unknown bits) | 0 | 0 | | RTL, Icarus | CI |
 | encoder_setup_slack | 0 ns min | +0.453 ns | ss_n40C_1v60, 5 % derate | routed netlist | CI |
 | encoder_hold_slack | 0 ns min | +0.211 ns | ff_n40C_1v95, 5 % derate | routed netlist | CI |
@@ -53,43 +58,63 @@ The design's own rows, held at every corner:
 
 | row | limit | worst figure | where |
 |---|---|---|---|
-| tha_common_mode | 30 mV | 18.0 mV | ff_hot, high end of the range |
-| tha_hd3 | -40 dBc | -46.9 dBc | ss_cold, 136 MHz through 50 ohm |
-| clock_nonoverlap_sample | 0 ps min | 92 ps | ff_hot |
-| clock_nonoverlap_track | 0 ps min | 141 ps | ff_hot |
+| ramp_code_error | 1 code | 1 | every corner |
+| ramp_inl_fit (best-fit INL at the pins) | 0.3 LSB | 0.360 LSB, missed (tt 0.186, ss_cold 0.289, ff_hot 0.194) | ss_hot |
+| wakeup_final_code | 1 code | 0 | every corner |
+| tha_common_mode | 30 mV | 15.7 mV | ss_hot |
+| tha_hd3 | -40 dBc | -45.6 dBc | tt, 136 MHz through 50 ohm |
+| tha_step_settling | 0.1 LSB | 0.088 LSB | ss_hot |
+| tha_device_voltage | 1.98 V | 2.003 V, missed | ff_hot |
+| bias_tail_current_* (six samples, each corner's own window) | within 10 % | 84.8 to 89.2 uA at tt, 60.5 to 64.2 at ss_cold, 78.1 to 81.8 at ss_hot, 121.9 to 127.6 at ff_hot | each corner |
+| clock_nonoverlap_sample | 0 ps min | 86 ps | ff_hot |
+| clock_nonoverlap_track | 0 ps min | 139 ps | ff_hot |
 | latch_decisions | 0 | 0 | every corner |
 
-The CI run missed two rows for a fault in their testbenches, not in the circuit: ngspice printed the power-down figure as failed, and the power run was stopped for the same fault. Both testbenches were mended, and these two rows come from single runs with `signoff sim` at the named corner on this version. Every other figure comes from that CI run, whose circuits and other testbenches are unchanged in this version. The sine overdrives the converter slightly (0.86 V peak against a full scale of about 0.78 V) so that every code is reached. Its SNDR from the codes is 27.1 dB, a transistor figure that includes the clipping. The specification's SNDR comes from the model.
+The converter's own full scale, from the end thresholds of the CI ramps (`ramp.full_scale_vpp`), is 1.83 Vpp at tt, 1.71 Vpp at ss_cold, 1.74 Vpp at ss_hot and 1.98 Vpp at ff_hot. The ramp spans 2.10 V in 156 samples, which gives 3.98 samples a code at ss_cold and more elsewhere. The sine peaks at 1.0 V, slightly above full scale at tt, so that every code is reached. Its SNDR from the codes is 27.2 dB, a transistor figure that includes the clipping. The specification's SNDR comes from the model.
 
 ![Ramp at typical](doc/ramp_tt.png)
 ![INL at typical](doc/inl_tt.png)
 
+## Runs outside CI
+
+- Crossed corners (doc/crossed_corners.md, `make crossed`): every block row holds at the six crossings (ss at -20 and 85 C with 1.98 V, ff at -20 and 85 C with 1.62 V, ss with low and ff with high resistors and capacitors) except tha_device_voltage, which reaches 2.10 to 2.12 V wherever VDDA is 1.98 V at the slow corner (open in signoff/pending). The bias tail-current windows are each corner's own and do not apply at the crossings, so the record shows them as missed there. The worst figures at the crossings are DNL 0.26 LSB, INL 0.33 LSB and PSR 58.7 dB (ss_low_rc), T/H step error 0.052 LSB (ss_hot_hv) and bias release 40.7 ns (ff_hot_lv).
+- Supplies apart (doc/supplies_apart.md, `make supplies`, schematic apart from the extracted array): the power-down current stays at 3.37 uA (VDDA 1.62 V, VDDD 1.98 V) and 7.16 uA (1.98 V, 1.62 V) at ff_hot, and every case wakes within 33.4 ns to code 19 for a 0.2 V input. In two of the four cases the codes sampled in power-down read 31 instead of 0 for a few cycles. The cause is not found yet, and the case is listed in signoff/pending.
+- Mismatch (doc/mismatch.md, `make mismatch`): over 100 seeds at ss_cold the worst DNL is 0.43 LSB and the worst INL 0.38 LSB, so all 100 meet the specification's limits. That run simulated the array's schematic, because it was made before the extracted array was wired into the converter's configuration.
+
+## Array layout
+
+The 39 units sit in one row at an 11 um pitch, 436 x 41 um with the guard ring. Each input pair is eight fingers of 3.75 / 0.65 um in an AABBBBAA pattern with a dummy gate at each end, the two pairs of a unit share its centre line, and the loads and averaging resistors are res_high_po of 0.69 um, all vertical. vhp and vhn run the length of the row as a pair over a substrate tap, and the 78 ladder taps leave the bottom edge at the unit pitch. signoff/array.toml shows zero DRC errors in the kit's KLayout deck and in Magic, an LVS match (388 devices, 145 ports) and the array's own rows (A1 of 1.79 at tt, 2.13 at ss_cold, 1.84 at ss_hot and 1.48 at ff_hot, and an edge error of at most 0.016 LSB). A planted slip (tests/faults/r1_top_head.patch joins each averaging resistor to the wrong output line) is caught by LVS.
+
+![Array layout](doc/array_layout.png)
+
 ## Testbenches
 
-CPU times were read in the CI run, where eight runs share eight cores and each runs about 2.5 times slower than alone. Thresholds and PSR times are wall times of one mismatch sample.
+Times are wall minutes of one run in the CI run, where eight runs share eight cores (each ngspice run is about 2.5 times slower than alone). Block runs outside CI shared the machine for the first 40 minutes.
 
-| testbench | rows | runs | CPU time at tt |
+| testbench | rows | runs | minutes a run |
 |---|---|---|---|
-| ramp | ramp_codes_typical, no_missing_code | 4 corners | 71 min |
-| sine | sine_codes_typical | tt | 66 min |
-| power | power | tt | 19 min alone (10-cycle record) |
-| wakeup | wakeup | 4 corners | 17 min |
-| powerdown | powerdown_current | ff_hot | 3.4 min at ff_hot |
-| thresholds | dnl, inl | 4 corners x 6 samples | 1.1 min a sample |
-| psr | psr | 4 corners x 6 samples | under 10 s a sample |
-| bias | bias_startup_release, bias_startup_ramp | 4 corners | under 15 s |
-| tha | tha_common_mode, tha_hd3 | 4 corners | 46 s |
-| clockgen, latch | clock_nonoverlap_sample, clock_nonoverlap_track, latch_decisions | 4 corners | under 15 s each |
-| encoder | encoder_bench, encoder_reset | once | 16 s, mostly the Verilator build |
-| flow | encoder_setup_slack, encoder_hold_slack, encoder_route | once | about 160 s on 2 cores |
+| ramp | ramp_codes_typical, no_missing_code, ramp_code_error, ramp_inl_fit | 4 corners | 69 to 74 |
+| sine | sine_codes_typical | tt | 65 |
+| power | power | tt | 20 |
+| wakeup | wakeup, wakeup_final_code | 4 corners | 12 to 13 |
+| powerdown | powerdown_current | ff_hot | 4.5 |
+| tha | tha_common_mode, tha_hd3, tha_step_settling, tha_device_voltage | 4 corners | 9 to 11 |
+| thresholds | dnl, inl | 4 corners x 6 samples | 2.4 to 3.1 a sample |
+| psr | psr | 4 corners x 6 samples | under 0.5 a sample |
+| bias | bias_startup_release, bias_startup_ramp, bias_tail_current_* | 4 corners x 7 runs | under 0.1 |
+| clockgen, latch | clock_nonoverlap_sample, clock_nonoverlap_track, latch_decisions | 4 corners | under 0.2 each |
+| encoder | encoder_bench, encoder_reset | once | 0.4 |
+| flow | encoder_setup_slack, encoder_hold_slack, encoder_route | once | 3.9 |
+| array_dc (signoff/array.toml) | array_gain, array_edge_error, with DRC, LVS and extraction | 4 corners | 1.2 for the whole configuration |
 
-The whole CI run took 81 minutes on 8 cores, against an aim of 30 minutes. This is listed in signoff/pending.
+The whole CI run took 76 minutes (4578 s) on 8 cores, against a budget of 50 and an aim of 30. The extracted array keeps every finger and dummy as a device (1092 transistors against 234 in the schematic), so the four ramps and the sine set the time. This is listed in signoff/pending.
+
 
 ## Ports
 
 | pin | direction | domain | function |
 |---|---|---|---|
-| vinp, vinn | input | analog | differential input, full scale about 1.43 Vpp (1 Vpp at the array over a T/H gain of 0.70), common mode 0.9 V |
+| vinp, vinn | input | analog | differential input, common mode 0.9 V, full scale 1.83 Vpp at tt (1.71 to 1.98 Vpp over the four corners), read from the ramp's end thresholds (1 Vpp at the array over a T/H gain of about 0.54) |
 | vcm | input | analog | 1.25 V, bottom plates of the T/H and array input common mode |
 | vrefh, vrefl | input | analog | 1.5625 V and 0.9375 V, ladder ends (vcm plus and minus 20 steps of 15.625 mV) |
 | clk | input | VDDA | sample clock, 300 MHz, 50 % duty, falling edge samples |
@@ -105,10 +130,11 @@ A positive input difference gives a high code. The T/H inverts, so its outputs c
 | folder | contents |
 |---|---|
 | cells/ | analog blocks, one subcircuit per file, and the top level adc.spice |
+| layout/ | Magic script of the averaging array |
 | rtl/ | encoder and its co-simulation wrapper |
 | benches/ | ngspice testbenches, one per row of the limits |
 | murflash/ | averaging calculation, measurements, threshold search, spectrum helpers |
 | tb/, flow/ | encoder testbench and reset test, OpenROAD flow on sky130hd |
-| signoff/ | sign-off configuration, the copy of the locked limits, open items |
-| doc/ | averaging calculation record, design review, design notes |
+| signoff/ | sign-off configurations (murflash.toml, array.toml), the copy of the locked limits, open items, and the crossed corners in signoff/crossed/ |
+| doc/ | averaging calculation record, design review, design notes, records of the runs outside CI |
 | tests/ | pytest for the Python code, test cases |
