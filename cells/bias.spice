@@ -19,7 +19,7 @@ XMop2 boost pddb norm vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.49 as=0.49
 * BETA MULTIPLIER
 XMn1 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 30 um2 for matching; W/L keeps the old inversion level and its corner spread
 XMn2 pgate ngate rdeg vss sky130_fd_pr__nfet_01v8 w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ K = 4
-XRdeg rdeg vss vss sky130_fd_pr__res_high_po w=4 l=8.5 $ sets 40 uA in a tail at typical; 34 um2 holds its mismatch to 0.35 %
+XRdeg rdeg vss vss sky130_fd_pr__res_high_po w=4 l=8.5 $ sets 40 uA per tail unit (W = 4 um) at typical; 34 um2 holds its mismatch to 0.35 %
 XMp1 ngate pgate vdda vdda sky130_fd_pr__pfet_01v8 w=36 l=1.2 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 43 um2 for matching; at L = 2 the release took about 90 ns
 XMp2 pgate pgate vdda vdda sky130_fd_pr__pfet_01v8 w=36 l=1.2 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ as XMp1
 
