@@ -2,28 +2,27 @@
 # Each target records its figures in doc/, failures too.
 CROSSINGS := ss_cold_hv,ss_hot_hv,ff_cold_lv,ff_hot_lv,ss_low_rc,ff_high_rc
 CROSSED_BENCHES := tha bias latch lshift clockgen psr thresholds
+CROSSED := $(SIGNOFF) sim signoff/crossed/murflash-crossed.toml $(CROSSED_BENCHES) --corner $(CROSSINGS) --samples 2
+SUPPLIES := $(SIGNOFF) sim signoff/murflash.toml powerdown wakeup --corner ff_hot,ss_cold
+MISMATCH := $(SIGNOFF) sim signoff/murflash.toml thresholds --corner ss_cold --samples 100
 RECORD := $(PYTHON) scripts/record_runs.py
 
 .PHONY: crossed supplies mismatch
 
 crossed: all layout
-	-$(SIGNOFF) sim signoff/crossed/murflash-crossed.toml $(CROSSED_BENCHES) --corner $(CROSSINGS) --samples 2 -j 4 \
-		--out build/crossed > build/crossed.log 2>&1
-	$(RECORD) "Crossed corners" "signoff sim signoff/crossed/murflash-crossed.toml $(CROSSED_BENCHES) --corner $(CROSSINGS) --samples 2" \
+	-$(CROSSED) -j 4 --out build/crossed > build/crossed.log 2>&1
+	$(RECORD) "Crossed corners" "$(CROSSED)" \
 		build/crossed.log cm_err_max_mv hd3_dbc step_error_lsb device_v_max iref_ua release_start_ns errors nonoverlap_sample_ps \
 		nonoverlap_track_ps psr_db dnl_max_lsb inl_max_lsb gain_mid > doc/crossed_corners.md
 
 # VDDA and VDDD at opposite ends of their range
 supplies: all layout
-	-$(SIGNOFF) sim signoff/murflash.toml powerdown wakeup --corner ff_hot,ss_cold --at vdd=1.62 --at vddd=1.98 -j 4 \
-		--out build/supplies_low_high > build/supplies_low_high.log 2>&1
-	-$(SIGNOFF) sim signoff/murflash.toml powerdown wakeup --corner ff_hot,ss_cold --at vdd=1.98 --at vddd=1.62 -j 4 \
-		--out build/supplies_high_low > build/supplies_high_low.log 2>&1
+	-$(SUPPLIES) --at vdd=1.62 --at vddd=1.98 -j 4 --out build/supplies_low_high > build/supplies_low_high.log 2>&1
+	-$(SUPPLIES) --at vdd=1.98 --at vddd=1.62 -j 4 --out build/supplies_high_low > build/supplies_high_low.log 2>&1
 	cat build/supplies_low_high.log build/supplies_high_low.log > build/supplies.log
-	$(RECORD) "Supplies apart" "signoff sim signoff/murflash.toml powerdown wakeup --corner ff_hot,ss_cold --at vdd=1.62 --at vddd=1.98 (and vdd=1.98 --at vddd=1.62)" \
+	$(RECORD) "Supplies apart" "$(SUPPLIES) --at vdd=1.62 --at vddd=1.98 (and vdd=1.98 --at vddd=1.62)" \
 		build/supplies.log idd_ua vdda_ua vddd_ua wake_ns final_code powerdown_code > doc/supplies_apart.md
 
 mismatch: all layout
-	-$(SIGNOFF) sim signoff/murflash.toml thresholds --corner ss_cold --samples 100 -j 3 --out build/mismatch > build/mismatch.log 2>&1
-	$(RECORD) "Threshold mismatch over 100 seeds" "signoff sim signoff/murflash.toml thresholds --corner ss_cold --samples 100" \
-		build/mismatch/spec/values.csv --mismatch > doc/mismatch.md
+	-$(MISMATCH) -j 3 --out build/mismatch > build/mismatch.log 2>&1
+	$(RECORD) "Threshold mismatch over 100 seeds" "$(MISMATCH)" build/mismatch/spec/values.csv --mismatch > doc/mismatch.md
