@@ -24,3 +24,19 @@ layout-png: $(LAYOUT_BUILD)/array.gds
 # The sign-off of the drawn array reads the GDS.
 test: layout
 signoff: layout
+
+# EXTRACTED ARRAY FOR THE CONVERTER'S BENCHES
+# Magic's extraction through signoff, with the parallel fingers joined.
+SIGNOFF ?= signoff
+PYTHON ?= python3
+EXTRACTED := build/extracted
+
+.PHONY: extracted
+extracted: $(EXTRACTED)/array_merged.spice
+
+$(EXTRACTED)/array_merged.spice: $(LAYOUT_BUILD)/array.gds cells/array.spice scripts/merge_fingers.py
+	$(SIGNOFF) extract signoff/array.toml array
+	$(PYTHON) scripts/merge_fingers.py $(EXTRACTED)/array.spice $@
+
+test: extracted
+signoff: extracted
