@@ -59,7 +59,7 @@ def preamp_deck(header, netlist):
     commons = " ".join(f"v(p2p{k})+v(p2n{k})" for k in range(1, CHANNELS + 1))
     # A transient sweep: a DC sweep needed gmin stepping at every point with the bias attached.
     lines += [".control", "set num_threads=1", "set wr_singlescale",
-              f"tran 1n {SWEEP_TIME:g}",
+              f"tran 2n {SWEEP_TIME:g}",
               f"wrdata preamp.txt v(vid) {differences} {commons} i(vdda)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
