@@ -119,7 +119,7 @@ The first converter was then read as a review reads it, from the netlists, the t
    * - R17
      - At ff_hot the bootstrap devices saw 2.2 to 2.5 V entering hold, and xx1 2.23 V at the start of track.
      - medium
-     - The bootstrap bottom plate is grounded together with the gate pull-down, the input switch's well follows the bottom plate, the hold switch is driven by an inverter instead of a NOR with a floating stack node, and the drivers hold their rails harder. The largest voltage lasting 50 ps fell from 2.5 V to 2.02 V at ff_hot, still above 1.98 V, so the row stays open in signoff/pending.
+     - The bootstrap bottom plate is grounded together with the gate pull-down, the input switch's well follows the bottom plate, the hold switch is driven by an inverter instead of a NOR with a floating stack node, and the drivers hold their rails harder. The largest voltage lasting 50 ps fell from 2.5 V to 2.003 V at ff_hot (CI run), still above 1.98 V, so the row stays open in signoff/pending.
      - tha bench, row ``tha_device_voltage`` at every corner
    * - R18
      - The T/H testbench loaded the T/H with a stand-in array from an ideal bias, drove 1.4 Vpp and read settled samples only.

@@ -10,7 +10,7 @@ murflash is a 5-bit, 300 MS/s flash ADC hard macro on SKY130 for the receive pat
  pd --LS--> [ beta-multiplier bias, start-up, boost ] --> nbias to every tail; pd also grounds every tail gate and resets every output latch
 ```
 
-Every analog block is a hand-written SPICE subcircuit in cells/, and cells/adc.spice joins them into `adc_analog`. The averaging array is also drawn, by a Magic script from the kit's device generators (layout/array.tcl), and every testbench that holds the array simulates its capacitance extraction. Testbenches place the encoder beside it, either as its Verilator model through ngspice's d_cosim or as its Yosys netlist on the kit's sky130_fd_sc_hd cells where supply current counts.
+Every analog block is a hand-written SPICE subcircuit in cells/, and cells/adc.spice joins them into `adc_analog`. The averaging array is also drawn, by a Magic script from the kit's device generators (layout/array.tcl), and every testbench that holds the array simulates its capacitance extraction, with the parallel fingers that Magic writes one by one joined into one device each (scripts/merge_fingers.py). Testbenches place the encoder beside it, either as its Verilator model through ngspice's d_cosim or as its Yosys netlist on the kit's sky130_fd_sc_hd cells where supply current counts.
 
 ## Sign-off
 
@@ -19,6 +19,7 @@ The project is judged by `signoff`, the sign-off command installed on the design
 ```
 make             # encoder co-simulation library and cell netlist
 make layout      # array layout from layout/array.tcl into build/layout
+make extracted   # the array's extraction with its fingers joined, into build/extracted
 make test        # pytest, then signoff run on every configuration in signoff/ (CI runs this)
 make histogram   # ramp and sine at typical, with the code histogram
 make averaging   # averaging calculation and stage sizes
@@ -30,18 +31,18 @@ make layout-png  # doc/array_layout.png
 
 ## Results
 
-Figures from `signoff run signoff/murflash.toml` through `.ci/run` on a clean clone of commit 9213b03 (the CI run), except where the run column says otherwise. Every bench that holds the averaging array simulates its capacitance extraction from the drawn layout. The other blocks are schematics with junction areas and estimated wire loads. Mismatch rows hold six fixed-seed samples at each of the four locked corners (tt, ss_cold, ss_hot, ff_hot). The CI run ended SIGNOFF FAIL on one row, ramp_inl_fit at ss_hot, which is now listed in signoff/pending, so the same run ends SIGNOFF OPEN on this version.
+Figures from `signoff run signoff/murflash.toml` through `.ci/run` on a clean clone of commit a6b0013 (the CI run), which ended SIGNOFF OPEN, except where the run column says otherwise. Every bench that holds the averaging array simulates its capacitance extraction from the drawn layout, with joined fingers. The other blocks are schematics with junction areas and estimated wire loads. Mismatch rows hold six fixed-seed samples at each of the four locked corners (tt, ss_cold, ss_hot, ff_hot). Joining the fingers gives each transistor one mismatch draw instead of one a finger, so the seeds draw other offsets than in earlier runs and the DNL, INL and PSR figures moved.
 
 | row | limit | worst figure | where | source | run |
 |---|---|---|---|---|---|
 | ramp_codes_typical (missing codes) | 0 | 0 (code error 1, a quarter of full scale gives code 23) | tt | extracted array, encoder in d_cosim | CI |
 | sine_codes_typical (missing codes) | 0 | 0 (128 samples, 59 cycles, at least 2 hits a code) | tt | extracted array, encoder in d_cosim | CI |
 | no_missing_code | 0 at every corner | 0 at every corner, at least 3 hits a code | all four | extracted array | CI |
-| dnl | 0.5 LSB | 0.34 LSB | ss_cold sample 6 | extracted array, DC sweep and latch bisection | CI |
-| inl | 0.6 LSB | 0.33 LSB | ss_hot sample 2 | extracted array | CI |
-| psr | 40 dB min | 59.2 dB | ss_cold sample 2 | extracted array, AC | CI |
+| dnl | 0.5 LSB | 0.26 LSB | ss_hot sample 5 | extracted array, DC sweep and latch bisection | CI |
+| inl | 0.6 LSB | 0.35 LSB | ss_hot sample 4 | extracted array | CI |
+| psr | 40 dB min | 64.7 dB | ss_cold sample 5 | extracted array, AC | CI |
 | wakeup | 100 ns | 36.7 ns | ss_hot | extracted array | CI |
-| powerdown_current | 10 uA | 7.21 uA (VDDA 7.09, VDDD 0.11) | ff_hot | extracted array, encoder cells | CI |
+| powerdown_current | 10 uA | 7.20 uA (VDDA 7.09, VDDD 0.11) | ff_hot | extracted array, encoder cells | CI |
 | power | 40 mW | 22.6 mW (VDDA 20.5, VDDD 1.08, references 1.00) | tt | extracted array, encoder cells | CI |
 | bias_startup_release | 100 ns | 40.5 ns | ss_cold | schematic | CI |
 | bias_startup_ramp | 0.99 min | 1.000 | every corner | schematic | CI |
@@ -59,11 +60,11 @@ The design's own rows, held at every corner:
 | row | limit | worst figure | where |
 |---|---|---|---|
 | ramp_code_error | 1 code | 1 | every corner |
-| ramp_inl_fit (best-fit INL at the pins) | 0.3 LSB | 0.360 LSB, missed (tt 0.186, ss_cold 0.289, ff_hot 0.194) | ss_hot |
+| ramp_inl_fit (best-fit INL at the pins) | 0.3 LSB | 0.364 LSB, missed (tt 0.186, ss_cold 0.210, ff_hot 0.189) | ss_hot |
 | wakeup_final_code | 1 code | 0 | every corner |
 | tha_common_mode | 30 mV | 15.7 mV | ss_hot |
 | tha_hd3 | -40 dBc | -45.6 dBc | tt, 136 MHz through 50 ohm |
-| tha_step_settling | 0.1 LSB | 0.088 LSB | ss_hot |
+| tha_step_settling | 0.1 LSB | 0.089 LSB | ss_hot |
 | tha_device_voltage | 1.98 V | 2.003 V, missed | ff_hot |
 | bias_tail_current_* (six samples, each corner's own window) | within 10 % | 84.8 to 89.2 uA at tt, 60.5 to 64.2 at ss_cold, 78.1 to 81.8 at ss_hot, 121.9 to 127.6 at ff_hot | each corner |
 | clock_nonoverlap_sample | 0 ps min | 86 ps | ff_hot |
@@ -78,7 +79,7 @@ The converter's own full scale, from the end thresholds of the CI ramps (`ramp.f
 ## Runs outside CI
 
 - Crossed corners (doc/crossed_corners.md, `make crossed`): every block row holds at the six crossings (ss at -20 and 85 C with 1.98 V, ff at -20 and 85 C with 1.62 V, ss with low and ff with high resistors and capacitors) except tha_device_voltage, which reaches 2.10 to 2.12 V wherever VDDA is 1.98 V at the slow corner (open in signoff/pending). The bias tail-current windows are each corner's own and do not apply at the crossings, so the record shows them as missed there. The worst figures at the crossings are DNL 0.26 LSB, INL 0.33 LSB and PSR 58.7 dB (ss_low_rc), T/H step error 0.052 LSB (ss_hot_hv) and bias release 40.7 ns (ff_hot_lv).
-- Supplies apart (doc/supplies_apart.md, `make supplies`, schematic apart from the extracted array): the power-down current stays at 3.37 uA (VDDA 1.62 V, VDDD 1.98 V) and 7.16 uA (1.98 V, 1.62 V) at ff_hot, and every case wakes within 33.4 ns to code 19 for a 0.2 V input. In two of the four cases the codes sampled in power-down read 31 instead of 0 for a few cycles. The cause is not found yet, and the case is listed in signoff/pending.
+- Supplies apart (doc/supplies_apart.md, `make supplies`, schematic apart from the extracted array): the power-down current stays at 3.37 uA (VDDA 1.62 V, VDDD 1.98 V) and 7.16 uA (1.98 V, 1.62 V) at ff_hot, and every case wakes within 33.4 ns to code 19 for a 0.2 V input. In two of the four cases the codes sampled in power-down read 31 instead of 0 for a few cycles, and the CI run's wake-up bench shows the same at equal supplies at ss_cold, ss_hot and ff_hot. The cause is not found yet, and the case is listed in signoff/pending.
 - Mismatch (doc/mismatch.md, `make mismatch`): over 100 seeds at ss_cold the worst DNL is 0.43 LSB and the worst INL 0.38 LSB, so all 100 meet the specification's limits. That run simulated the array's schematic, because it was made before the extracted array was wired into the converter's configuration.
 
 ## Array layout
@@ -89,25 +90,26 @@ The 39 units sit in one row at an 11 um pitch, 436 x 41 um with the guard ring. 
 
 ## Testbenches
 
-Times are wall minutes of one run in the CI run, where eight runs share eight cores (each ngspice run is about 2.5 times slower than alone). Block runs outside CI shared the machine for the first 40 minutes.
+Each ngspice run is one thread, so its CPU time is the wall time of the run. The minutes below are those of the CI run, taken from the first and last file that signoff wrote in each run's folder (`python3 scripts/bench_minutes.py build/signoff/murflash`). Eight runs share the eight cores, which makes each run about 1.5 to 2.5 times slower than alone, and three block runs outside CI shared the machine for its first 40 minutes.
 
-| testbench | rows | runs | minutes a run |
-|---|---|---|---|
-| ramp | ramp_codes_typical, no_missing_code, ramp_code_error, ramp_inl_fit | 4 corners | 69 to 74 |
-| sine | sine_codes_typical | tt | 65 |
-| power | power | tt | 20 |
-| wakeup | wakeup, wakeup_final_code | 4 corners | 12 to 13 |
-| powerdown | powerdown_current | ff_hot | 4.5 |
-| tha | tha_common_mode, tha_hd3, tha_step_settling, tha_device_voltage | 4 corners | 9 to 11 |
-| thresholds | dnl, inl | 4 corners x 6 samples | 2.4 to 3.1 a sample |
-| psr | psr | 4 corners x 6 samples | under 0.5 a sample |
-| bias | bias_startup_release, bias_startup_ramp, bias_tail_current_* | 4 corners x 7 runs | under 0.1 |
-| clockgen, latch | clock_nonoverlap_sample, clock_nonoverlap_track, latch_decisions | 4 corners | under 0.2 each |
-| encoder | encoder_bench, encoder_reset | once | 0.4 |
-| flow | encoder_setup_slack, encoder_hold_slack, encoder_route | once | 3.9 |
-| array_dc (signoff/array.toml) | array_gain, array_edge_error, with DRC, LVS and extraction | 4 corners | 1.2 for the whole configuration |
+| testbench | rows | runs | minutes a run | CPU minutes |
+|---|---|---|---|---|
+| ramp | ramp_codes_typical, no_missing_code, ramp_code_error, ramp_inl_fit | 4 corners | 50.0 to 55.4 | 214 |
+| sine | sine_codes_typical | tt | 49.3 | 49 |
+| wakeup | wakeup, wakeup_final_code | 4 corners | 9.9 to 11.4 | 42 |
+| thresholds | dnl, inl | 4 corners x 6 samples | 1.2 to 1.6 | 35 |
+| power | power | tt | 17.9 | 18 |
+| tha | tha_common_mode, tha_hd3, tha_step_settling, tha_device_voltage | 4 corners | 3.6 to 5.0 | 17 |
+| powerdown | powerdown_current | ff_hot | 5.1 | 5 |
+| psr | psr | 4 corners x 6 samples | 0.1 to 0.9 | 5 |
+| flow | encoder_setup_slack, encoder_hold_slack, encoder_route | once | 4.0 | 4 |
+| bias | bias_startup_release, bias_startup_ramp, bias_tail_current_* | 4 corners x 7 runs | under 0.1 | 1 |
+| latch, clockgen | latch_decisions, clock_nonoverlap_sample, clock_nonoverlap_track | 4 corners each | under 0.2 | 1 |
+| encoder | encoder_bench, encoder_reset | once | 0.5 | 1 |
+| all | | 101 runs | | 391 |
+| array_dc (signoff/array.toml) | array_gain, array_edge_error, with DRC, LVS and extraction | 4 corners | | 1 for the whole configuration |
 
-The whole CI run took 76 minutes (4578 s) on 8 cores, against a budget of 50 and an aim of 30. The extracted array keeps every finger and dummy as a device (1092 transistors against 234 in the schematic), so the four ramps and the sine set the time. This is listed in signoff/pending.
+The whole CI run took 58 minutes (3474 s) on 8 cores, against a budget of 50 and an aim of 30, so CI time stays open in signoff/pending. Joining the array's fingers took the benches from 545 to 391 CPU-minutes (the run before, of commit 9213b03, had 1092 array transistors in every converter run against 312 now). The four ramps still set the time: one took 39 minutes at tt and 43 at ss_hot with three to five other runs on the machine, and 50 to 55 minutes in CI, while the other 96 runs ended within 43 minutes and the sine after 49.
 
 
 ## Ports
