@@ -139,4 +139,5 @@ A positive input difference gives a high code. The T/H inverts, so its outputs c
 | tb/, flow/ | encoder testbench and reset test, OpenROAD flow on sky130hd |
 | signoff/ | sign-off configurations (murflash.toml, array.toml), the copy of the locked limits, open items, and the crossed corners in signoff/crossed/ |
 | doc/ | averaging calculation record, design review, design notes, records of the runs outside CI |
+| scripts/ | encoder netlist and synthesis, finger joining of the extracted array, plots, run records and bench minutes |
 | tests/ | pytest for the Python code, test cases |
