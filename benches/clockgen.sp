@@ -81,7 +81,7 @@ let clk_rise_ns = (t1 - t0)*1e9
 let nonoverlap_sample_ps = (t_phi2_rise - t_phi1_fall)*1e12
 let nonoverlap_track_ps = (t_phi1_rise - t_phi2_fall)*1e12
 let sample_lead_ps = (t_phi1_fall - t_phi1e_fall)*1e12
-let latch_lead_ps = (t_phi2_fall - t_clk_latch_rise)*1e12
+let latch_lead_ps = (t_phi1e_rise - t_clk_latch_rise)*1e12
 echo "phi1e_fall_ns = $&phi1e_fall_ns"
 echo "phi1_fall_ns = $&phi1_fall_ns"
 echo "phi2_rise_ns = $&phi2_rise_ns"

@@ -10,9 +10,7 @@ xda2 nad1 nad2 vdda vss clockgen_inv wn=2 wp=4 $ drives the nand input
 xnb na nad2 phi1 vdda vss clockgen_nand2 wn=4 wp=4 $ phi1 = na low or nad2 low
 
 * HOLD PHASE
-* phi2 rises only once phi1 is low. Its fall waits for a four-inverter delay
-* line, so clk_latch rises about 0.1 ns earlier and the latch decides on a
-* held input.
+* phi2 rises only once phi1 is low and falls after a four-inverter delay line.
 xq1 phi1 p1b vdda vss clockgen_inv wn=2 wp=4 $ drives the nand input
 xck1 clk ckb vdda vss clockgen_inv wn=2 wp=4 $ feeds the delay line and clk_dig
 xck2 ckb ckd1 vdda vss clockgen_inv wn=1 wp=2 $ minimum, hold extension
@@ -24,7 +22,15 @@ xp2 nc phi2 vdda vss clockgen_inv wn=4 wp=8 $ tha driver input plus wire
 xhb phi2 hb vdda vss clockgen_inv wn=1 wp=2 $ phi1e waits for phi2 low
 
 * LATCH CLOCK
-xl1 clk cl1 vdda vss clockgen_inv wn=6 wp=12 $ fanout 5 into the output stage
+* clk_latch rises four small inverters after clk, so the array and the second
+* preamp settle longer before the latch decides (bow at ss_hot, R21), yet 30
+* to 80 ps before phi1e rises and the T/H leaves hold. It falls with clk, so
+* the latch reset still starts at the sampling edge.
+xl0a clk cl0a vdda vss clockgen_inv wn=1 wp=2 $ minimum, rise delay
+xl0b cl0a cl0b vdda vss clockgen_inv wn=1 wp=2 $ minimum, rise delay
+xl0c cl0b cl0c vdda vss clockgen_inv wn=1 wp=2 $ minimum, rise delay
+xl0d cl0c cl0d vdda vss clockgen_inv wn=1 wp=2 $ minimum, rise delay
+xl1 clk cl0d cl1 vdda vss clockgen_nand2 wn=12 wp=12 $ stacked nfets at twice the inverter's 6, fanout 5
 xl2 cl1 clk_latch vdda vss clockgen_inv wn=30 wp=60 $ 0.6 pF of latch clock inputs
 
 * ENCODER CLOCK

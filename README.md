@@ -60,7 +60,7 @@ The design's own rows, held at every corner:
 | row | limit | worst figure | where |
 |---|---|---|---|
 | ramp_code_error | 1 code | 1 | every corner |
-| ramp_inl_fit (best-fit INL at the pins) | 0.3 LSB | 0.364 LSB, missed (tt 0.186, ss_cold 0.210, ff_hot 0.189) | ss_hot |
+| ramp_inl_fit (best-fit INL at the pins) | 0.3 LSB | 0.329 LSB, missed (tt 0.154, ss_cold 0.259, ff_hot 0.153), ramps outside CI, each threshold read to within 0.12 LSB | ss_hot |
 | wakeup_final_code | 1 code | 0 | every corner |
 | tha_common_mode | 30 mV | 15.7 mV | ss_hot |
 | tha_hd3 | -40 dBc | -45.6 dBc | tt, 136 MHz through 50 ohm |
