@@ -4,7 +4,13 @@ bias start-up, release and power-down with the converter's nbias load
 Vsup vdda 0 pwl(0 0 10u {vdd})
 Vpd pdsrc 0 pwl(0 0 12u 0 12.00005u {vdd} 13u {vdd} 13.00005u 0)
 Rpd pdsrc pd 1k
-Xdut pd nbias vdda 0 bias
+Xdut pd nbias reset vdda 0 bias
+
+* LATCH RESET LOAD
+* pd inputs of the 31 latches: an inverter and the q pull-down each
+XMrn rdb reset 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=62
+XMrp rdb reset vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=31
+Cwreset reset 0 100f
 
 * TAIL LOAD
 * 78 array tails near 0.45 V and 31 preamp2 tails near 0.75 V
@@ -17,7 +23,7 @@ XMa da nbias 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=1
 XMb dp nbias 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=31
 Cwire nbias 0 200f
 
-.save v(nbias) v(vdda) i(vsup) i(vdt) v(xdut.boost)
+.save v(nbias) v(vdda) i(vsup) i(vdt) v(xdut.boost) v(reset) v(xdut.rdet)
 
 .option method=gear
 
@@ -49,6 +55,22 @@ print release_start_ns
 meas tran itail_peak max itail from=13u to=13.3u
 let overshoot_pct = (itail_peak/iset - 1)*100
 print overshoot_pct
+
+* LATCH RESET RELEASE
+* reset must be high in power-down and fall once the tails are nearly up
+let half = 0.5*v(vdda)[length(vdda)-1]
+meas tran reset_pd avg v(reset) from=12.5u to=13u
+let reset_pd_ratio = reset_pd/half/2
+print reset_pd_ratio
+meas tran treset when v(reset)=half fall=1 from=13u
+let reset_release_ns = (treset - 13u)*1e9
+print reset_release_ns
+meas tran ireset find itail at=treset
+let reset_tail_ratio = ireset/iset
+print reset_tail_ratio
+meas tran reset_run max v(reset) from=13.3u to=13.4u
+let reset_run_ratio = reset_run/half/2
+print reset_run_ratio
 
 * BOOST WIDTH
 meas tran tbon when v(xdut.boost)=0.5 rise=1 from=13u

@@ -13,7 +13,7 @@ Ehp vhp 0 vol='1.25+v(vid)/2'
 Ehn vhn 0 vol='1.25-v(vid)/2'
 
 * BLOCKS
-Xbias pd nbias vdda 0 bias
+Xbias pd nbias reset vdda 0 bias
 Xladder vrefh vrefl tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tp15 tp16 tp17
 + tp18 tp19 tp20 tp21 tp22 tp23 tp24 tp25 tp26 tp27 tp28 tp29 tp30 tp31 tp32 tp33 tp34 tp35 tp36 tp37
 + tp38 tn0 tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 tn9 tn10 tn11 tn12 tn13 tn14 tn15 tn16 tn17 tn18 tn19 tn20

@@ -81,7 +81,7 @@ xtha vinp vinn vcm phi1 phi1e phi2 vhp vhn vdda 0 tha
 * ARRAY LOAD
 * Bias, ladder, array and the 31 second preamplifiers as the converter
 * instantiates them, powered up
-xbias pd nbias vdda 0 bias
+xbias pd nbias reset vdda 0 bias
 cwbias nbias 0 150f
 xladder vrefh vrefl tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tp15 tp16 tp17
 + tp18 tp19 tp20 tp21 tp22 tp23 tp24 tp25 tp26 tp27 tp28 tp29 tp30 tp31 tp32 tp33 tp34 tp35 tp36

@@ -33,9 +33,10 @@ Rinn inn vinn 50
 .control
 set num_threads=1
 set wr_singlescale
-save clk vinp vinn vddd pd code0 code1 code2 code3 code4
+save clk vinp vinn vddd pd code0 code1 code2 code3 code4 xadc.latch_reset xadc.nbias
 run
 wrdata codes.txt v(clk) v(vinp)-v(vinn) v(vddd) v(code0) v(code1) v(code2) v(code3) v(code4) v(pd)
+wrdata bias.txt v(xadc.latch_reset) v(xadc.nbias)
 rusage totaltime
 .endc
 .end

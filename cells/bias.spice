@@ -1,4 +1,4 @@
-.subckt bias pd nbias vdda vss
+.subckt bias pd nbias reset vdda vss
 
 * POWER-DOWN CONTROL
 XMpdn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
@@ -47,5 +47,19 @@ XMb4 nbias bdiode vdda vdda sky130_fd_pr__pfet_01v8 w=52 l=0.25 ad=15.08 as=15.0
 XMb5 bdiode boost vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the slices off
 XMn4 nbias nbias bsrc vss sky130_fd_pr__nfet_01v8 w=28 l=0.5 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ three output diodes, widened for the drop across the switch
 XMn5 bsrc boost vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ switched at the source, where it has full gate drive
+
+* LATCH RESET
+* The latches must not decide while the tails come up, because every preamp2
+* output then sits near VDDA and a StrongARM decides from its own memory. A
+* replica tail unit on nbias works against a pgate mirror of about 0.7 of its
+* final current, so reset falls once the tails carry about 70 % of theirs at
+* every corner. In power-down XMr3 holds rdet high with both mirrors off.
+XMr1 rdet pgate vdda vdda sky130_fd_pr__pfet_01v8 w=11.5 l=1.2 ad=3.34 as=3.34 pd=23.58 ps=23.58 $ 0.69 to 0.76 of the replica's final current over corners
+XMr2 rdet nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one tail unit; a half unit tracked the mirror 20 % worse over corners
+XMr3 rdet pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+XMr4 ready rdet vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, rdet moves slowly
+XMr5 ready rdet vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ long, rdet moves slowly
+XMr6 reset ready vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 31 latch pd inputs and 100 fF of wire
+XMr7 reset ready vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 31 latch pd inputs and 100 fF of wire
 
 .ends bias

@@ -178,6 +178,26 @@ def wake_time(read_times, codes, release, tolerance=1):
     return float(read_times[first_good] - release)
 
 
+def powerdown_code(sampled_times, codes, release):
+    """The most common code of the samples taken before the release, the earliest on a tie."""
+    asleep = np.asarray(codes)[np.asarray(sampled_times) < release]
+    if asleep.size == 0:
+        raise MeasureError("no code was sampled in power-down")
+    values, first, counts = np.unique(asleep, return_index=True, return_counts=True)
+    best = np.flatnonzero(counts == counts.max())
+    return int(values[best[np.argmin(first[best])]])
+
+
+def wake_glitches(read_times, codes, release, asleep_code, tolerance=1):
+    """Codes read after the release that are neither the power-down code nor within tolerance of the final code."""
+    read_times, codes = np.asarray(read_times, float), np.asarray(codes)
+    after = codes[read_times > release]
+    if after.size < 4:
+        raise MeasureError("too few codes after the release")
+    stray = (after != asleep_code) & (np.abs(after - codes[-1]) > tolerance)
+    return int(stray.sum())
+
+
 # TESTBENCH POSTS
 
 def _folder():
@@ -190,9 +210,7 @@ def _folder():
 CODE_COLUMNS = ["clk", "vid", "vddd_level"] + [f"code{bit}" for bit in range(BITS)]
 
 
-def post_ramp(folder):
-    time, columns = read_table(folder / "codes.txt", CODE_COLUMNS)
-    inputs, codes, _ = sampled_codes(time, columns, float(np.max(columns["clk"])), start=0.0)
+def ramp_figures(inputs, codes):
     counts = histogram(codes)
     linearity = {}
     if counts.min():
@@ -208,15 +226,18 @@ def post_ramp(folder):
     }, counts
 
 
-def post_sine(folder, cycles=59):
-    time, columns = read_table(folder / "codes.txt", CODE_COLUMNS)
-    _, codes, _ = sampled_codes(time, columns, float(np.max(columns["clk"])), start=0.0)
-    record = codes[-128:]
+def sine_figures(record, cycles=59):
     if record.size < 128:
         raise MeasureError(f"only {record.size} codes, and the coherent record needs 128")
     counts = histogram(record)
     return {"missing_codes": missing_codes(record), "sndr_codes_db": spectrum.sndr_db(record, cycles),
             "min_hits": int(counts.min())}, counts
+
+
+def post_ramp(folder):
+    time, columns = read_table(folder / "codes.txt", CODE_COLUMNS)
+    inputs, codes, _ = sampled_codes(time, columns, float(np.max(columns["clk"])), start=0.0)
+    return ramp_figures(inputs, codes)
 
 
 def post_wakeup(folder):
@@ -226,17 +247,16 @@ def post_wakeup(folder):
         raise MeasureError(f"pd fell {release.size} times, not once")
     inputs, codes, read = sampled_codes(time, columns, float(np.max(columns["clk"])))
     sampled = read - (LATENCY + 0.5) * float(np.median(np.diff(read)))
-    asleep = codes[sampled < release[0]]
-    if asleep.size == 0:
-        raise MeasureError("no code was sampled in power-down")
+    asleep = powerdown_code(sampled, codes, release[0])
     expected = ideal_code(float(np.median(inputs)))
     final_error = abs(int(codes[-1]) - expected)
     # A converter that never wakes shows its power-down code for ever and settles at once.
-    if final_error > 1 or int(codes[-1]) == int(asleep[-1]):
-        raise MeasureError(f"final code {codes[-1]} against {expected} for the input and {asleep[-1]} in power-down: "
+    if final_error > 1 or int(codes[-1]) == asleep:
+        raise MeasureError(f"final code {codes[-1]} against {expected} for the input and {asleep} in power-down: "
                            "the converter did not wake")
     return {"wake_ns": wake_time(read, codes, release[0]) * 1e9, "final_code": int(codes[-1]),
-            "final_code_error": final_error, "powerdown_code": int(asleep[-1])}, None
+            "final_code_error": final_error, "powerdown_code": asleep,
+            "stray_codes": wake_glitches(read, codes, release[0], asleep)}, None
 
 
 def logged_value(text, name):
@@ -281,7 +301,7 @@ def post_powerdown(folder):
     return {"idd_ua": sum(currents.values())} | {f"{pin}_ua": value for pin, value in currents.items()}, None
 
 
-POSTS = {"power": post_power, "powerdown": post_powerdown, "psr": post_psr, "ramp": post_ramp, "ramp400": post_ramp, "sine": post_sine, "wakeup": post_wakeup}
+POSTS = {"power": post_power, "powerdown": post_powerdown, "psr": post_psr, "ramp400": post_ramp, "wakeup": post_wakeup}
 
 
 def main(argv):

@@ -50,7 +50,7 @@ def preamp_deck(header, netlist):
         "Vrefh vrefh 0 1.5625", "Vrefl vrefl 0 0.9375",
         f"Vid vid 0 PWL(0 {SWEEP[0]} {SWEEP_TIME:g} {SWEEP[1]})",
         f"Ehp vhp 0 vol='{VCM}+v(vid)/2'", f"Ehn vhn 0 vol='{VCM}-v(vid)/2'",
-        "Xbias pd nbias vddb 0 bias",
+        "Xbias pd nbias reset vddb 0 bias",
         f"Xladder vrefh vrefl {TAPS} ladder",
         f"Xarray vhp vhn {TAPS} {OUTPUTS} nbias vdda 0 array",
     ]

@@ -212,6 +212,45 @@ def test_wakeup_post_reads_the_release(tmp_path):
     assert 3 < figures["wake_ns"] < 9
 
 
+def test_wakeup_post_counts_one_full_scale_code(tmp_path):
+    inputs = np.full(40, 0.2)
+    codes = np.full(40, measure.ideal_code(0.2))
+    codes[:15] = 0
+    codes[12] = 31
+    write_codes(tmp_path / "codes.txt", inputs, codes, pd=10.2e-9)
+    figures, _ = measure.post_wakeup(tmp_path)
+    assert figures["stray_codes"] == 1
+    assert figures["powerdown_code"] == 0
+
+
+def test_wake_glitches_skip_powerdown_and_final_codes():
+    times = np.arange(20) * 1.0
+    codes = np.full(20, 19)
+    codes[:8] = 0
+    codes[8] = 18
+    assert measure.wake_glitches(times, codes, release=2.5, asleep_code=0) == 0
+    codes[4:8] = [0, 31, 0, 31]
+    assert measure.wake_glitches(times, codes, release=2.5, asleep_code=0) == 2
+    assert measure.wake_glitches(times, codes, release=5.5, asleep_code=0) == 1
+    codes[9] = 21
+    assert measure.wake_glitches(times, codes, release=2.5, asleep_code=0) == 3
+
+
+def test_wake_glitches_need_codes_after_release():
+    with pytest.raises(measure.MeasureError):
+        measure.wake_glitches(np.arange(6) * 1.0, np.zeros(6, dtype=int), release=3.5, asleep_code=0)
+
+
+def test_powerdown_code_takes_the_most_common_asleep_code():
+    sampled = np.arange(8) * 1.0
+    assert measure.powerdown_code(sampled, [0, 0, 31, 19, 19, 19, 19, 19], release=2.5) == 0
+    assert measure.powerdown_code(sampled, [31, 0, 0, 19, 19, 19, 19, 19], release=2.5) == 0
+    assert measure.powerdown_code(sampled, [31, 0, 19, 19, 19, 19, 19, 19], release=1.5) == 31
+    assert measure.powerdown_code(sampled, [0, 31, 19, 19, 19, 19, 19, 19], release=1.5) == 0
+    with pytest.raises(measure.MeasureError):
+        measure.powerdown_code(sampled, np.zeros(8, dtype=int), release=-1.0)
+
+
 def test_wakeup_post_fails_a_converter_that_never_wakes(tmp_path):
     inputs = np.full(40, 0.2)
     write_codes(tmp_path / "codes.txt", inputs, np.zeros(40, dtype=int), pd=10.2e-9)
