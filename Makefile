@@ -23,12 +23,9 @@ signoff:
 	done; exit $$status
 
 # CONVERTER AT TYPICAL
-histogram: all
+# each bench prints its histogram line among its figures
+histogram: all extracted
 	$(SIGNOFF) sim signoff/murflash.toml ramp sine --corner tt
-	@for bench in ramp sine; do \
-		echo "== $$bench at tt"; \
-		SIGNOFF_DIR=build/signoff/murflash.sim.ramp+sine/spec/$$bench/tt $(PYTHON) -m murflash.measure $$bench; \
-	done
 
 # ARRAY SIZING
 averaging:

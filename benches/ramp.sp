@@ -1,7 +1,8 @@
 ramp: whole converter, differential ramp at four samples per code
 .param vdd=1.8 vddd=1.8
-.param period=3.3333n samples=156 span=2.10 start=10n
-.param stop={start+(samples+5)*period}
+.param period=3.3333n samples=156 span=2.10 start=10n first=0 count=156
+.param low={span*(first/samples-0.5)} high={span*((first+count)/samples-0.5)}
+.param stop={start+(count+5)*period}
 
 .include $ROOT/cells/adc.spice
 .include $ROOT/benches/encoder.inc
@@ -24,8 +25,9 @@ Xadc vinp vinn vcm vrefh vrefl clk pd t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 
 Xenc rst_n clk_dig t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 code0 code1 code2 code3 code4 vddd 0 encoder_dig
 
 * INPUT, 50 OHM PER SIDE
-Vinp inp 0 PWL(0 {0.9-span/4} {start} {0.9-span/4} {start+samples*period} {0.9+span/4})
-Vinn inn 0 PWL(0 {0.9+span/4} {start} {0.9+span/4} {start+samples*period} {0.9-span/4})
+* samples first to first+count-1 of the whole ramp, after a settling time at the first
+Vinp inp 0 PWL(0 {0.9+low/2} {start} {0.9+low/2} {start+count*period} {0.9+high/2})
+Vinn inn 0 PWL(0 {0.9-low/2} {start} {0.9-low/2} {start+count*period} {0.9-high/2})
 Rinp inp vinp 50
 Rinn inn vinn 50
 

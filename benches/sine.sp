@@ -1,7 +1,7 @@
 sine: whole converter, coherent sine near 140 MHz
 .param vdd=1.8 vddd=1.8
-.param period=3.3333n cycles=59 record=128 amplitude=1.0 start=10n
-.param fin={cycles/(record*period)} stop={start+(record+5)*period}
+.param period=3.3333n cycles=59 record=128 amplitude=1.0 start=10n first=0 count=128
+.param fin={cycles/(record*period)} stop={start+(count+5)*period} phase={360*cycles*first/record}
 
 .include $ROOT/cells/adc.spice
 .include $ROOT/benches/encoder.inc
@@ -24,8 +24,9 @@ Xadc vinp vinn vcm vrefh vrefl clk pd t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 
 Xenc rst_n clk_dig t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 code0 code1 code2 code3 code4 vddd 0 encoder_dig
 
 * INPUT, 59 CYCLES IN 128 SAMPLES, 50 OHM PER SIDE
-Vinp inp 0 SIN(0.9 {amplitude/2} {fin})
-Vinn inn 0 SIN(0.9 {-amplitude/2} {fin})
+* advanced by first samples, so that a later part of the record can run on its own
+Vinp inp 0 SIN(0.9 {amplitude/2} {fin} 0 0 {phase})
+Vinn inn 0 SIN(0.9 {-amplitude/2} {fin} 0 0 {phase})
 Rinp inp vinp 50
 Rinn inn vinn 50
 

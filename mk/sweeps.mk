@@ -21,7 +21,7 @@ supplies: all layout
 	-$(SUPPLIES) --at vdd=1.98 --at vddd=1.62 -j 4 --out build/supplies_high_low > build/supplies_high_low.log 2>&1
 	cat build/supplies_low_high.log build/supplies_high_low.log > build/supplies.log
 	$(RECORD) "Supplies apart" "$(SUPPLIES) --at vdd=1.62 --at vddd=1.98 (and vdd=1.98 --at vddd=1.62)" \
-		build/supplies.log idd_ua vdda_ua vddd_ua wake_ns final_code powerdown_code > doc/supplies_apart.md
+		build/supplies.log idd_ua vdda_ua vddd_ua wake_ns final_code powerdown_code stray_codes > doc/supplies_apart.md
 
 mismatch: all layout
 	-$(MISMATCH) -j 3 --out build/mismatch > build/mismatch.log 2>&1

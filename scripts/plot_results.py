@@ -10,12 +10,11 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from murflash import measure
+from murflash import halves, measure
 
 
 def ramp_plot(folder, output):
-    time, columns = measure.read_table(folder / "codes.txt", measure.CODE_COLUMNS)
-    inputs, codes, _ = measure.sampled_codes(time, columns, float(np.max(columns["clk"])))
+    inputs, codes = halves.joined_codes(sorted(folder.glob("half*")))
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
     axis.step(inputs, codes, where="post", linewidth=1)
     axis.plot(inputs, codes, ".", markersize=3)

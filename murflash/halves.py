@@ -1,0 +1,129 @@
+"""Whole-converter ramp and sine run as two halves side by side, joined into one record."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from murflash import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+RECORDS = {"ramp": 156, "sine": 128}
+CYCLES = 59                 # sine cycles in its record
+HALVES = 2
+
+
+class SimulationError(Exception):
+    pass
+
+
+def deck_text(bench, header, netlist, first, count):
+    """The bench deck with the kit, the cells and its record window in front of its own lines."""
+    lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
+    # ngspice keeps the first value of a parameter, so these win over the deck's defaults.
+    text = [lines[0], f".include {header}", f".include {netlist}", f".param first={first} count={count}"]
+    for line in lines[1:]:
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and words[1].startswith("$ROOT/"):
+            text += (ROOT / words[1][len("$ROOT/"):]).read_text().replace("$ROOT", str(ROOT)).splitlines()
+        else:
+            text.append(line.replace("$ROOT", str(ROOT)))
+    return "\n".join(text) + "\n"
+
+
+def failures(log):
+    return [line for line in log.splitlines()
+            if line.lower().startswith(("error", "fatal")) or "aborted" in line or "simulation interrupted" in line]
+
+
+def run_halves(bench, folder, header, netlist):
+    """Start every half at once, wait for all, and fail when any of them failed."""
+    total = RECORDS[bench]
+    size = -(-total // HALVES)
+    jobs = []
+    for half in range(HALVES):
+        first = half * size
+        place = folder / f"half{half + 1}"
+        place.mkdir(exist_ok=True)
+        (place / "run.sp").write_text(deck_text(bench, header, netlist, first, min(size, total - first)))
+        log = open(place / "run.log", "w")
+        jobs.append((place, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=place,
+                                                  stdout=log, stderr=subprocess.STDOUT)))
+    bad = []
+    for place, log, job in jobs:
+        code = job.wait()
+        log.close()
+        found = failures((place / "run.log").read_text(errors="replace"))
+        if code or found:
+            bad.append(f"{place.name}: {found[:2] or code}")
+    if bad:
+        raise SimulationError("ngspice failed in " + "; ".join(bad))
+    return [place for place, _, _ in jobs]
+
+
+def joined_codes(places, keep=None):
+    """Inputs and codes of every half in order, each half cut to its last keep codes when keep is given."""
+    inputs, codes = [], []
+    for place in places:
+        time, columns = measure.read_table(place / "codes.txt", measure.CODE_COLUMNS)
+        half_inputs, half_codes, _ = measure.sampled_codes(time, columns, float(np.max(columns["clk"])))
+        if keep is not None:
+            if half_codes.size < keep:
+                raise measure.MeasureError(f"{place.name} holds {half_codes.size} codes, not {keep}")
+            half_inputs, half_codes = half_inputs[-keep:], half_codes[-keep:]
+        inputs.append(half_inputs)
+        codes.append(half_codes)
+    return np.concatenate(inputs), np.concatenate(codes)
+
+
+def figures(bench, places):
+    if bench == "ramp":
+        inputs, codes = joined_codes(places)
+        # Each half must pick up where the one before ended, which also shows the window reached the deck.
+        if np.any(np.diff(inputs) < -1e-3):
+            raise measure.MeasureError("the halves of the ramp do not rise in order")
+        return measure.ramp_figures(inputs, codes)
+    size = -(-RECORDS[bench] // HALVES)
+    inputs, codes = joined_codes(places, keep=size)
+    check_coherent(inputs[-RECORDS[bench]:])
+    return measure.sine_figures(codes[-RECORDS[bench]:], CYCLES)
+
+
+def check_coherent(inputs, cycles=None, tolerance=0.05):
+    """The joined inputs must be one sine of the record's cycles, or a half ran at the wrong phase."""
+    cycles = CYCLES if cycles is None else cycles
+    phase = 2 * np.pi * cycles * np.arange(inputs.size) / inputs.size
+    basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones(inputs.size)])
+    fit, *_ = np.linalg.lstsq(basis, inputs, rcond=None)
+    amplitude = np.hypot(fit[0], fit[1])
+    residual = np.sqrt(np.mean((inputs - basis @ fit) ** 2))
+    if not amplitude > 0 or residual > tolerance * amplitude:
+        raise measure.MeasureError(f"the joined sine input departs from one coherent sine by "
+                                   f"{residual / max(amplitude, 1e-12):.1%} of its amplitude")
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in RECORDS:
+        print(f"usage: python3 -m murflash.halves {{{','.join(RECORDS)}}}", file=sys.stderr)
+        return 2
+    bench = argv[0]
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        places = run_halves(bench, folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+        values, counts = figures(bench, places)
+    except KeyError as error:
+        print(f"Error: {error.args[0]} is not set")
+        return 1
+    except (SimulationError, measure.MeasureError, OSError) as error:
+        print(f"Error: {error}")
+        return 1
+    print("histogram " + " ".join(f"{code}:{count}" for code, count in enumerate(counts)))
+    for name, value in values.items():
+        print(f"{name} = {value:g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,95 @@
+import numpy as np
+import pytest
+
+from murflash import halves, measure
+from test_measure import ideal_codes, ramp, write_codes
+
+
+def write_halves(folder, inputs, codes, parts=2):
+    places = []
+    for index, (part_inputs, part_codes) in enumerate(zip(np.array_split(inputs, parts), np.array_split(codes, parts))):
+        place = folder / f"half{index + 1}"
+        place.mkdir()
+        write_codes(place / "codes.txt", part_inputs, part_codes)
+        places.append(place)
+    return places
+
+
+# DECK
+
+def test_deck_puts_the_window_ahead_of_the_defaults():
+    text = halves.deck_text("ramp", "/kit/header.spice", "/run/cells.spice", 78, 78).splitlines()
+    assert text[0].startswith("ramp:")
+    window = text.index(".param first=78 count=78")
+    defaults = next(number for number, line in enumerate(text) if "first=0" in line)
+    assert text.index(".include /kit/header.spice") < window < defaults
+
+
+def test_deck_inlines_the_project_files():
+    text = halves.deck_text("sine", "h", "n", 64, 64)
+    assert "$ROOT" not in text
+    assert ".subckt adc_analog" in text and ".subckt encoder_dig" in text
+    assert str(halves.ROOT / "build" / "encoder_cosim.so") in text
+
+
+def test_failures_read_from_the_log():
+    assert halves.failures("Error: unknown subckt\nok\n") == ["Error: unknown subckt"]
+    assert halves.failures("doAnalyses: TRAN:  Timestep too small\nsimulation aborted\n")
+    assert halves.failures("Circuit: ramp\nNo. of Data Rows : 100\n") == []
+
+
+# JOINED RECORDS
+
+def test_ramp_halves_join_into_the_whole_ramp(tmp_path):
+    inputs = ramp()
+    codes = ideal_codes(inputs)
+    values, counts = halves.figures("ramp", write_halves(tmp_path, inputs, codes))
+    whole, _ = measure.ramp_figures(inputs, codes)
+    assert values["missing_codes"] == 0
+    assert values["inl_fit_lsb"] == pytest.approx(whole["inl_fit_lsb"], abs=0.02)
+    assert counts.sum() == values["samples"]
+
+
+def test_ramp_halves_out_of_order_fail(tmp_path):
+    inputs = ramp()
+    codes = ideal_codes(inputs)
+    places = write_halves(tmp_path, inputs, codes)
+    with pytest.raises(measure.MeasureError):
+        halves.figures("ramp", places[::-1])
+
+
+def test_joined_codes_keep_the_last_of_each_half(tmp_path):
+    inputs = np.linspace(-0.8, 0.8, 20)
+    codes = np.arange(20)
+    places = write_halves(tmp_path, inputs, codes)
+    _, kept = halves.joined_codes(places, keep=4)
+    assert kept.size == 8
+    assert np.all(kept[:4] < 10) and np.all(kept[4:] >= 10)
+    assert kept[3] == 9 and kept[-1] == 19
+    with pytest.raises(measure.MeasureError):
+        halves.joined_codes(places, keep=40)
+
+
+def test_coherent_check_takes_one_sine_and_rejects_a_repeated_half():
+    n = np.arange(128)
+    sine = 0.9 * np.sin(2 * np.pi * 59 * n / 128 + 0.3)
+    halves.check_coherent(sine, 59)
+    with pytest.raises(measure.MeasureError):
+        halves.check_coherent(np.concatenate([sine[:64], sine[:64]]), 59)
+    with pytest.raises(measure.MeasureError):
+        halves.check_coherent(np.zeros(128), 59)
+
+
+def test_missing_half_fails(tmp_path):
+    inputs = ramp()
+    places = write_halves(tmp_path, inputs, ideal_codes(inputs))
+    (places[1] / "codes.txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        halves.figures("ramp", places)
+
+
+def test_main_without_signoff_folder_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert halves.main(["ramp"]) == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().out
+    assert halves.main(["staircase"]) == 2

@@ -33,6 +33,9 @@ Each entry is a failure met while building the first converter, with its cause a
 - **Overshoot of 60 % after release at ss_cold.** A kick device of W = 4 um held pgate below its final value until ngate turned the kick off. The kick device is W = 2 um, which gives 24 % at ss_cold and 48 % on the worst seed.
 - **Bias figure included one tail's own mismatch.** The testbench measured a single tail, whose own threshold draw moves its current by about 2.4 % and has nothing to do with the bias. The measured tail has mult = 109, which scales only the kit's threshold draw, so it stands for the mean of the converter's 109 tails.
 
+- **Codes swung full scale while the converter woke.** After pd fell, every preamp2 output sat at VDDA with no difference until the tails carried current, so each StrongARM decided from the memory of its precharge and all 31 latches flipped together (codes 0, 31, 0, 31 from 13 to 30 ns after the release at ss_cold). The bias now holds the latches reset until a replica tail unit on nbias draws more than a pgate mirror of about 0.7 of its final current, so the codes stay at the power-down code until they are right.
+- **Half-unit replica never released.** A replica of half a tail unit (W = 2 um) against a pgate mirror sized for 0.8 of it kept the latches reset for ever at tt, ss_cold and ss_hot, because the narrow device and the mirror moved about 20 % apart over the corners (mirror 0.91 to 1.10 of the replica). The replica is one whole tail unit, as drawn in the array, and the mirror 0.69 to 0.76 of it.
+
 ## Latch and level shifter
 
 - **Hysteresis from the SR latch.** Every +30 mV decision came out wrong because a NAND SR latch loaded the two StrongARM outputs differently depending on its state (more than 30 mV of hysteresis). Matched inverters now sit between the StrongARM and the output latch.
@@ -60,6 +63,7 @@ Each entry is a failure met while building the first converter, with its cause a
 - **Best-fit INL of 0.36 LSB at ss_hot.** With the faster array and the 2.2 pF T/H the CI ramps read 0.19 LSB at tt and ff_hot and 0.21 at ss_cold, but 0.36 at ss_hot. Block runs at ss_hot outside CI (extracted array with joined fingers, second preamplifiers, latches and clockgen, each threshold bisected in clocked operation after an ideal held step from zero) put the thresholds up to 0.41 LSB outward of their DC values about a quarter of full scale from either end, 0.32 LSB best fit, and with the real T/H 0.33 LSB, so the array and second preamplifier are still settling when the latch decides at ss_hot, where the earlier check at ss_cold left 0.02 LSB. Delaying the rise of clk_latch by four small inverters gave 0.20 LSB in the same block run at ss_hot, 0.15 LSB at tt (0.17 without it) and 0.15 LSB at ff_hot. In whole-converter ramps outside CI (signoff sim, extracted array) that clock read 0.154 LSB at tt, 0.259 at ss_cold, 0.329 at ss_hot and 0.153 at ff_hot, the same as in the CI run of 344101c; two small inverters (clk_latch 145 to 160 ps before phi1e at the slow corners) read 0.181, 0.373, 0.219 and 0.198, and a weak second inverter (clk_latch up to 56 ps after phi1e) 0.215 at ss_cold and 0.274 at ss_hot. The four-inverter clock is kept, as it has the lowest worst figure over the four corners and keeps clk_latch 33 to 80 ps ahead of phi1e, and the row stays open.
 - **Ramp thresholds read in quarter-LSB steps.** The ramp places each threshold halfway between the two samples on either side of it, which are 0.22 to 0.25 LSB apart, so each threshold carries up to 0.12 LSB of read error, and the best-fit INL profiles of every ramp run show it as a sawtooth of that height. The three latch clocks above differ by less than this at ss_cold and ss_hot, so the ramp cannot rank them there; a finer threshold search in clocked operation (as in the block runs) is the next step.
 - **CI slowed by the extracted array.** Magic's extraction keeps every finger and dummy as a device, 1092 transistors against 234 in the schematic, so a whole-converter ramp took about 73 minutes under full load and CI 76 minutes. The parallel fingers are now joined after extraction (312 devices, nf counting the fingers), which ran a 12-sample ramp 1.7 times faster outside CI with a full tt ramp still at 0.186 LSB of best-fit INL, and the CI run took 58 minutes with 391 CPU-minutes of benches, still set by the ramps.
+- **Single ramps set the length of CI.** Each of the four whole-converter ramps ran 44 to 49 minutes under full load while the other 96 runs ended within 42 minutes, so CI took 53 minutes on this machine against a budget of 50. The ramp and the sine now run as two halves side by side, each half settling for 10 ns at its first sample, and the halves are joined into one record before the figures are formed.
 - **Charge tolerance set the time step.** A 30 ns converter run took 2658 time points with ngspice's default chgtol of 1e-14 C and 1401 with 1e-13 C, while trtol had no effect. The converter runs use chgtol = 1e-13, vntol = 10 uV and abstol = 100 pA, which moved 2 of 148 ramp codes by one code at tt.
 
 ## Array layout
