@@ -13,18 +13,17 @@ vcm vcm 0 1.25
 vclk clksrc 0 pulse(0 {vdd} {tclk/2-tedge/2} {tedge} {tedge} {tclk/2-tedge} {tclk})
 rclk clksrc clk 50
 
-xclk clk phi1 phi1e phi2 clk_latch clk_dig vdda 0 clockgen
+xclk clk phi1 phi1e clk_latch clk_dig vdda 0 clockgen
 
 * PHASE LOADS
 * track-and-hold with its own drivers, inputs at the common mode
 vinp vinp 0 0.9
 vinn vinn 0 0.9
-xtha vinp vinn vcm phi1 phi1e phi2 vhp vhn vdda 0 tha
+xtha vinp vinn vcm phi1 phi1e vhp vhn vdda 0 tha
 xcap_p vhp 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcap_n vhn 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 cw1 phi1 0 20f
 cw1e phi1e 0 20f
-cw2 phi2 0 20f
 
 * LATCH CLOCK LOAD
 * 31 StrongARM clock inputs, each a tail nfet and two reset pfets
@@ -46,7 +45,7 @@ cwd clk_dig 0 5f
 
 .control
 set num_threads=1
-save clk phi1 phi1e phi2 clk_latch clk_dig
+save clk phi1 phi1e xclk.phi2 clk_latch clk_dig
 tran 5p $&tstop
 
 * EDGES
@@ -56,13 +55,13 @@ tran 5p $&tstop
 meas tran t0 when v(clk)=$&half fall=1 from=$&before > /dev/null
 meas tran t_phi1e_fall when v(phi1e)=$&half fall=1 from=$&before > /dev/null
 meas tran t_phi1_fall when v(phi1)=$&half fall=1 from=$&before > /dev/null
-meas tran t_phi2_rise when v(phi2)=$&half rise=1 from=$&before > /dev/null
+meas tran t_phi2_rise when v(xclk.phi2)=$&half rise=1 from=$&before > /dev/null
 meas tran t_clk_latch_fall when v(clk_latch)=$&half fall=1 from=$&before > /dev/null
 meas tran t_clk_dig_rise when v(clk_dig)=$&half rise=1 from=$&before > /dev/null
 meas tran t1 when v(clk)=$&half rise=1 from=$&at > /dev/null
 meas tran t_clk_latch_rise when v(clk_latch)=$&half rise=1 from=$&at > /dev/null
 meas tran t_clk_dig_fall when v(clk_dig)=$&half fall=1 from=$&at > /dev/null
-meas tran t_phi2_fall when v(phi2)=$&half fall=1 from=$&after > /dev/null
+meas tran t_phi2_fall when v(xclk.phi2)=$&half fall=1 from=$&after > /dev/null
 meas tran t_phi1e_rise when v(phi1e)=$&half rise=1 from=$&after > /dev/null
 meas tran t_phi1_rise when v(phi1)=$&half rise=1 from=$&after > /dev/null
 

@@ -25,10 +25,9 @@ vpd pd 0 0
 * clk falls at every multiple of tclk, and each falling edge samples
 vclk clksrc 0 pulse(0 {vdd} {tclk/2-tedge/2} {tedge} {tedge} {tclk/2-tedge} {tclk})
 rclk clksrc clk 50
-xclk clk phi1 phi1e phi2 clk_latch clk_dig vdda 0 clockgen
+xclk clk phi1 phi1e clk_latch clk_dig vdda 0 clockgen
 cw1 phi1 0 20f
 cw1e phi1e 0 20f
-cw2 phi2 0 20f
 
 * CLOCK LOADS
 * 31 StrongARM clock inputs (tail nfet and two reset pfets each) and one
@@ -76,7 +75,7 @@ vsinn sn sdn sin(0 {-half} {fin} {tsine})
 rsp sp vinp 50
 rsn sn vinn 50
 
-xtha vinp vinn vcm phi1 phi1e phi2 vhp vhn vdda 0 tha
+xtha vinp vinn vcm phi1 phi1e vhp vhn vdda 0 tha
 
 * ARRAY LOAD
 * Bias, ladder, array and the 31 second preamplifiers as the converter
@@ -141,7 +140,7 @@ xpre31 op31 on31 p2p31 p2n31 nbias vdda 0 preamp2
 .control
 set num_threads=1
 save clk clk_latch vhp vhn sp sn vcm nbias
-+ vinp vinn phi1 phi1e phi2 vdda
++ vinp vinn phi1 phi1e vdda
 + xtha.pa xtha.ckb xtha.ck xtha.cka xtha.c1 xtha.c2 xtha.gb
 + xtha.d1 xtha.g2n xtha.d3 xtha.g2p xtha.tp xtha.tn
 + xtha.xsp.g xtha.xsp.top xtha.xsp.bot xtha.xsp.x xtha.xsp.off xtha.xsp.m
@@ -152,7 +151,7 @@ tran 20p $&tstop 0 50p
 set wr_vecnames
 set wr_singlescale
 wrdata tha_wave.txt v(clk) v(clk_latch) v(vhp) v(vhn) v(sp) v(sn) v(vcm)
-wrdata tha_nodes.txt v(vinp) v(vinn) v(vcm) v(phi1) v(phi1e) v(phi2) v(vhp) v(vhn) v(vdda)
+wrdata tha_nodes.txt v(vinp) v(vinn) v(vcm) v(phi1) v(phi1e) v(vhp) v(vhn) v(vdda)
 + v(xtha.pa) v(xtha.ckb) v(xtha.ck) v(xtha.cka) v(xtha.c1) v(xtha.c2) v(xtha.gb)
 + v(xtha.d1) v(xtha.g2n) v(xtha.d3) v(xtha.g2p) v(xtha.tp) v(xtha.tn)
 + v(xtha.xsp.g) v(xtha.xsp.top) v(xtha.xsp.bot) v(xtha.xsp.x) v(xtha.xsp.off) v(xtha.xsp.m)

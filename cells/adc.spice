@@ -4,13 +4,13 @@
 + t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 clk_dig vdda vddd vss
 
 * CLOCKS AND POWER-DOWN
-Xclock clk phi1 phi1e phi2 clk_latch clk_dig_a vdda vss clockgen
+Xclock clk phi1 phi1e clk_latch clk_dig_a vdda vss clockgen
 Xlsclk clk_dig_a clk_dig vdda vddd vss lshift
 Xlspd pd pd_a vddd vdda vss lshift
 Xbias pd_a nbias vdda vss bias
 
 * FRONT END
-Xth vinp vinn vcm phi1 phi1e phi2 vhp vhn vdda vss tha
+Xth vinp vinn vcm phi1 phi1e vhp vhn vdda vss tha
 Xladder vrefh vrefl tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tp15 tp16 tp17
 + tp18 tp19 tp20 tp21 tp22 tp23 tp24 tp25 tp26 tp27 tp28 tp29 tp30 tp31 tp32 tp33 tp34 tp35 tp36 tp37
 + tp38 tn0 tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 tn9 tn10 tn11 tn12 tn13 tn14 tn15 tn16 tn17 tn18 tn19 tn20

@@ -1,4 +1,4 @@
-.subckt clockgen clk phi1 phi1e phi2 clk_latch clk_dig vdda vss
+.subckt clockgen clk phi1 phi1e clk_latch clk_dig vdda vss
 
 * TRACK PHASES
 * phi1e falls two gates after clk and sets the sampling instant. phi1 rises
@@ -10,7 +10,8 @@ xda2 nad1 nad2 vdda vss clockgen_inv wn=2 wp=4 $ drives the nand input
 xnb na nad2 phi1 vdda vss clockgen_nand2 wn=4 wp=4 $ phi1 = na low or nad2 low
 
 * HOLD PHASE
-* phi2 rises only once phi1 is low and falls after a four-inverter delay line.
+* phi2 stays inside the block. It rises only once phi1 is low and falls after
+* a four-inverter delay line.
 xq1 phi1 p1b vdda vss clockgen_inv wn=2 wp=4 $ drives the nand input
 xck1 clk ckb vdda vss clockgen_inv wn=2 wp=4 $ feeds the delay line and clk_dig
 xck2 ckb ckd1 vdda vss clockgen_inv wn=1 wp=2 $ minimum, hold extension
@@ -18,13 +19,13 @@ xck3 ckd1 ckd2 vdda vss clockgen_inv wn=1 wp=2 $ minimum, hold extension
 xck4 ckd2 ckd3 vdda vss clockgen_inv wn=1 wp=2 $ minimum, hold extension
 xck5 ckd3 ckbd vdda vss clockgen_inv wn=1 wp=2 $ minimum, hold extension
 xnc ckbd p1b nc vdda vss clockgen_nand2 wn=4 wp=4 $ fanout 3
-xp2 nc phi2 vdda vss clockgen_inv wn=4 wp=8 $ tha driver input plus wire
+xp2 nc phi2 vdda vss clockgen_inv wn=4 wp=8 $ drives xhb only
 xhb phi2 hb vdda vss clockgen_inv wn=1 wp=2 $ phi1e waits for phi2 low
 
 * LATCH CLOCK
 * clk_latch rises four small inverters after clk, so the array and the second
-* preamp settle longer before the latch decides (bow at ss_hot, R21), yet 30
-* to 80 ps before phi1e rises and the T/H leaves hold. It falls with clk, so
+* preamp settle longer before the latch decides (bow at ss_hot, R21), yet 17
+* to 52 ps before phi1e rises and the T/H leaves hold. It falls with clk, so
 * the latch reset still starts at the sampling edge.
 xl0a clk cl0a vdda vss clockgen_inv wn=1 wp=2 $ minimum, rise delay
 xl0b cl0a cl0b vdda vss clockgen_inv wn=1 wp=2 $ minimum, rise delay

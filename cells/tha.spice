@@ -1,4 +1,4 @@
-.subckt tha vinp vinn vcm phi1 phi1e phi2 vhp vhn vdda vss
+.subckt tha vinp vinn vcm phi1 phi1e vhp vhn vdda vss
 
 * TRACK DRIVERS
 * ck is two gates from phi1, so the bootstrap starts one gate ahead of the
@@ -18,8 +18,8 @@ xc3 c2 gb vdda vss tha_inv wn=24 wp=48 $ 0.45 pF of pfet gate, sharp sampling ed
 * The hold switch closes with the sampling edge and stays on until the bottom
 * plates are shorted, so the two capacitors lose their held difference through
 * it and the next track starts from zero instead of from the previous sample.
-* phi2 always lies within gb, so gb alone drives it, and no stacked gate node
-* is left floating above VDDA in hold.
+* gb alone drives it, so no stacked gate node is left floating above VDDA in
+* hold.
 xd1 gb d1 vdda vss tha_inv wn=2 wp=2 $ weak pull-up, the hold switch opens 0.3 ns after the bottom plates short at ss_cold
 xd2 d1 g2n vdda vss tha_inv wn=8 wp=16 $ 0.15 pF of nfet gate
 xd4 d1 d3 vdda vss tha_inv wn=2 wp=4 $ taper
