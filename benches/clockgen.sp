@@ -42,10 +42,11 @@ cwd clk_dig 0 5f
 .csparam before={tfall-0.5n}
 .csparam at={tfall}
 .csparam after={tfall+0.5n}
+.csparam track={tfall+tclk/2}
 
 .control
 set num_threads=1
-save clk phi1 phi1e xclk.phi2 clk_latch clk_dig
+save clk phi1 phi1e clk_latch clk_dig xtha.gb xtha.ck xtha.ckb xtha.g2n
 tran 5p $&tstop
 
 * EDGES
@@ -55,47 +56,57 @@ tran 5p $&tstop
 meas tran t0 when v(clk)=$&half fall=1 from=$&before > /dev/null
 meas tran t_phi1e_fall when v(phi1e)=$&half fall=1 from=$&before > /dev/null
 meas tran t_phi1_fall when v(phi1)=$&half fall=1 from=$&before > /dev/null
-meas tran t_phi2_rise when v(xclk.phi2)=$&half rise=1 from=$&before > /dev/null
 meas tran t_clk_latch_fall when v(clk_latch)=$&half fall=1 from=$&before > /dev/null
 meas tran t_clk_dig_rise when v(clk_dig)=$&half rise=1 from=$&before > /dev/null
 meas tran t1 when v(clk)=$&half rise=1 from=$&at > /dev/null
 meas tran t_clk_latch_rise when v(clk_latch)=$&half rise=1 from=$&at > /dev/null
 meas tran t_clk_dig_fall when v(clk_dig)=$&half fall=1 from=$&at > /dev/null
-meas tran t_phi2_fall when v(xclk.phi2)=$&half fall=1 from=$&after > /dev/null
 meas tran t_phi1e_rise when v(phi1e)=$&half rise=1 from=$&after > /dev/null
 meas tran t_phi1_rise when v(phi1)=$&half rise=1 from=$&after > /dev/null
+
+* SWITCH GATES OF THE TRACK-AND-HOLD
+* gb high opens the bottom-plate switches, ck low and ckb high open the input
+* switches, g2n high closes the hold switch.
+meas tran t_gb_rise when v(xtha.gb)=$&half rise=1 from=$&before > /dev/null
+meas tran t_ck_fall when v(xtha.ck)=$&half fall=1 from=$&before > /dev/null
+meas tran t_ckb_rise when v(xtha.ckb)=$&half rise=1 from=$&before > /dev/null
+meas tran t_g2n_rise when v(xtha.g2n)=$&half rise=1 from=$&before > /dev/null
+meas tran t_gb_fall when v(xtha.gb)=$&half fall=1 from=$&track > /dev/null
+meas tran t_ck_rise when v(xtha.ck)=$&half rise=1 from=$&track > /dev/null
+meas tran t_g2n_fall when v(xtha.g2n)=$&half fall=1 from=$&track > /dev/null
 
 * FIGURES
 let phi1e_fall_ns = (t_phi1e_fall - t0)*1e9
 let phi1_fall_ns = (t_phi1_fall - t0)*1e9
-let phi2_rise_ns = (t_phi2_rise - t0)*1e9
 let clk_latch_rise_ns = (t_clk_latch_rise - t0)*1e9
-let phi2_fall_ns = (t_phi2_fall - t0)*1e9
 let phi1e_rise_ns = (t_phi1e_rise - t0)*1e9
 let phi1_rise_ns = (t_phi1_rise - t0)*1e9
 let clk_latch_fall_ns = (t_clk_latch_fall - t0 + tclk)*1e9
 let clk_dig_rise_ns = (t_clk_dig_rise - t0 + tclk)*1e9
 let clk_dig_fall_ns = (t_clk_dig_fall - t0)*1e9
 let clk_rise_ns = (t1 - t0)*1e9
-let nonoverlap_sample_ps = (t_phi2_rise - t_phi1_fall)*1e12
-let nonoverlap_track_ps = (t_phi1_rise - t_phi2_fall)*1e12
 let sample_lead_ps = (t_phi1_fall - t_phi1e_fall)*1e12
 let latch_lead_ps = (t_phi1e_rise - t_clk_latch_rise)*1e12
+let sampling_order_ps = (min(t_ck_fall, t_ckb_rise) - t_gb_rise)*1e12
+let hold_close_ps = (t_g2n_rise - t_gb_rise)*1e12
+let hold_release_ps = (t_g2n_fall - max(t_gb_fall, t_ck_rise))*1e12
+* the next sampling edge is taken one period after this one
+let track_ps = (t_gb_rise + tclk - t_g2n_fall)*1e12
 echo "phi1e_fall_ns = $&phi1e_fall_ns"
 echo "phi1_fall_ns = $&phi1_fall_ns"
-echo "phi2_rise_ns = $&phi2_rise_ns"
 echo "clk_rise_ns = $&clk_rise_ns"
 echo "clk_latch_rise_ns = $&clk_latch_rise_ns"
-echo "phi2_fall_ns = $&phi2_fall_ns"
 echo "phi1e_rise_ns = $&phi1e_rise_ns"
 echo "phi1_rise_ns = $&phi1_rise_ns"
 echo "clk_latch_fall_ns = $&clk_latch_fall_ns"
 echo "clk_dig_rise_ns = $&clk_dig_rise_ns"
 echo "clk_dig_fall_ns = $&clk_dig_fall_ns"
-echo "nonoverlap_sample_ps = $&nonoverlap_sample_ps"
-echo "nonoverlap_track_ps = $&nonoverlap_track_ps"
 echo "sample_lead_ps = $&sample_lead_ps"
 echo "latch_lead_ps = $&latch_lead_ps"
+echo "sampling_order_ps = $&sampling_order_ps"
+echo "hold_close_ps = $&hold_close_ps"
+echo "hold_release_ps = $&hold_release_ps"
+echo "track_ps = $&track_ps"
 rusage totaltime
 .endc
 .end
