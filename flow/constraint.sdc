@@ -20,9 +20,10 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # THERMOMETER INPUTS
-# The SR latches are set by clk_latch, which rises with the falling edge of
-# clk_dig, and settle within 0.5 ns of it through the level shifters.
-set_input_delay -clock clk_dig -clock_fall -max 0.5 [get_ports {t[*]}]
+# The SR latches are set by clk_latch, which rises up to 0.33 ns after the
+# falling edge of clk_dig, and t crosses half VDDD 0.25 ns (latch) and 0.21 ns
+# (level shifter, supplies apart) later at the slow corners.
+set_input_delay -clock clk_dig -clock_fall -max 0.85 [get_ports {t[*]}]
 set_input_delay -clock clk_dig -clock_fall -min 0.0 [get_ports {t[*]}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [get_ports {t[*]}]
 

@@ -12,8 +12,8 @@ RECORD := $(PYTHON) scripts/record_runs.py
 crossed: all layout
 	-$(CROSSED) -j 4 --out build/crossed > build/crossed.log 2>&1
 	$(RECORD) "Crossed corners" "$(CROSSED)" \
-		build/crossed.log cm_err_max_mv hd3_dbc step_error_lsb device_v_max iref_ua release_start_ns errors nonoverlap_sample_ps \
-		nonoverlap_track_ps psr_db dnl_max_lsb inl_max_lsb gain_mid > doc/crossed_corners.md
+		build/crossed.log cm_err_max_mv hd3_dbc step_error_lsb device_v_max iref_ua release_start_ns reset_release_ns errors sampling_order_ps \
+		hold_close_ps hold_release_ps apart_ps psr_db dnl_max_lsb inl_max_lsb gain_mid > doc/crossed_corners.md
 
 # VDDA and VDDD at opposite ends of their range
 supplies: all layout
