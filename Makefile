@@ -16,10 +16,14 @@ test: all pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side and print their logs in turn.
 signoff:
-	@status=0; for config in $(CONFIGS); do \
-		echo "== signoff run $$config"; \
-		$(SIGNOFF) run $$config || status=1; \
+	@mkdir -p build; runs=""; for config in $(CONFIGS); do \
+		log=build/$$(basename $$config .toml).signoff.log; \
+		$(SIGNOFF) run $$config > $$log 2>&1 & runs="$$runs $$!:$$config"; \
+	done; status=0; for run in $$runs; do \
+		config=$${run#*:}; wait $${run%%:*} || status=1; \
+		echo "== signoff run $$config"; cat build/$$(basename $$config .toml).signoff.log; \
 	done; exit $$status
 
 # CONVERTER AT TYPICAL

@@ -20,17 +20,24 @@ class SimulationError(Exception):
 
 
 def deck_text(bench, header, netlist, first, count):
-    """The bench deck with the kit, the cells and its record window in front of its own lines."""
+    """The bench deck with the kit and the cells, its own includes written out, and its record window."""
     lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
-    # ngspice keeps the first value of a parameter, so these win over the deck's defaults.
-    text = [lines[0], f".include {header}", f".include {netlist}", f".param first={first} count={count}"]
+    body = []
     for line in lines[1:]:
         words = line.split()
+        if words == [".end"]:
+            break
         if len(words) == 2 and words[0].lower() == ".include" and words[1].startswith("$ROOT/"):
-            text += (ROOT / words[1][len("$ROOT/"):]).read_text().replace("$ROOT", str(ROOT)).splitlines()
+            body += (ROOT / words[1][len("$ROOT/"):]).read_text().replace("$ROOT", str(ROOT)).splitlines()
         else:
-            text.append(line.replace("$ROOT", str(ROOT)))
-    return "\n".join(text) + "\n"
+            body.append(line.replace("$ROOT", str(ROOT)))
+    # ngspice keeps the last value of a parameter, so the corner's supplies and
+    # the window go after the deck's own defaults, as signoff does for a deck.
+    corner = [line for line in Path(header).read_text().splitlines() if line.lower().startswith(".param")]
+    if not any(line.split()[1].startswith("vdd=") for line in corner if len(line.split()) > 1):
+        raise SimulationError(f"{header} sets no vdd")
+    tail = corner + [f".param first={first} count={count}", ".end"]
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body + tail) + "\n"
 
 
 def failures(log):

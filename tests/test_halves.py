@@ -17,19 +17,33 @@ def write_halves(folder, inputs, codes, parts=2):
 
 # DECK
 
-def test_deck_puts_the_window_ahead_of_the_defaults():
-    text = halves.deck_text("ramp", "/kit/header.spice", "/run/cells.spice", 78, 78).splitlines()
+def header(folder):
+    path = folder / "header.spice"
+    path.write_text(".include /kit/models.spice\n.temp -20\n.param vdd=1.62\n.param vddd=1.62\n")
+    return path
+
+
+def test_deck_puts_the_corner_and_window_after_the_defaults(tmp_path):
+    text = halves.deck_text("ramp", header(tmp_path), "/run/cells.spice", 78, 78).splitlines()
     assert text[0].startswith("ramp:")
-    window = text.index(".param first=78 count=78")
     defaults = next(number for number, line in enumerate(text) if "first=0" in line)
-    assert text.index(".include /kit/header.spice") < window < defaults
+    own_supply = next(number for number, line in enumerate(text) if line.startswith(".param vdd=1.8"))
+    assert own_supply < text.index(".param vdd=1.62") and defaults < text.index(".param first=78 count=78")
+    assert text[-1] == ".end" and text.count(".end") == 1
 
 
-def test_deck_inlines_the_project_files():
-    text = halves.deck_text("sine", "h", "n", 64, 64)
+def test_deck_inlines_the_project_files(tmp_path):
+    text = halves.deck_text("sine", header(tmp_path), "n", 64, 64)
     assert "$ROOT" not in text
     assert ".subckt adc_analog" in text and ".subckt encoder_dig" in text
     assert str(halves.ROOT / "build" / "encoder_cosim.so") in text
+
+
+def test_deck_needs_the_corner_supply(tmp_path):
+    path = tmp_path / "header.spice"
+    path.write_text(".temp 27\n")
+    with pytest.raises(halves.SimulationError):
+        halves.deck_text("ramp", path, "n", 0, 78)
 
 
 def test_failures_read_from_the_log():

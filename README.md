@@ -6,8 +6,8 @@ murflash is a 5-bit, 300 MS/s flash ADC hard macro on SKY130 for the receive pat
  vinp,vinn -->[ T/H ]--vhp,vhn (crossed)--> [ array: 31 + 2x4 averaging units, drawn ] --> [ preamp2 x31 ] --> [ StrongARM + SR x31 ] --LS--> t[30:0] --> [ encoder ] --> code[4:0]
  vcm ---------^                                ^ 78 taps                                                   ^ clk_latch                          ^ clk_dig
  vrefh,vrefl --> [ ladder: two res_generic_po strings of 40 segments ]
- clk --> [ clockgen ] --> phi1, phi1e, phi2, clk_latch, clk_dig --LS--> VDDD
- pd --LS--> [ beta-multiplier bias, start-up, boost ] --> nbias to every tail; pd also grounds every tail gate and resets every output latch
+ clk --> [ clockgen ] --> phi1, phi1e, clk_latch, clk_dig --LS--> VDDD
+ pd --LS--> [ beta-multiplier bias, start-up, boost ] --> nbias to every tail; latch_reset holds every output latch reset in power-down and until the tails are up
 ```
 
 Every analog block is a hand-written SPICE subcircuit in cells/, and cells/adc.spice joins them into `adc_analog`. The averaging array is also drawn, by a Magic script from the kit's device generators (layout/array.tcl), and every testbench that holds the array simulates its capacitance extraction, with the parallel fingers that Magic writes one by one joined into one device each (scripts/merge_fingers.py). Testbenches place the encoder beside it, either as its Verilator model through ngspice's d_cosim or as its Yosys netlist on the kit's sky130_fd_sc_hd cells where supply current counts.
