@@ -124,6 +124,8 @@ Xlst31 q31 t30 vdda vddd vss lshift
 
 * WIRING
 CwClk clk_latch vss 200f
+CwPhi1 phi1 vss 20f
+CwPhi1e phi1e vss 20f
 CwPd pd_a vss 20f
 CwReset latch_reset vss 100f
 CwBias nbias vss 150f
