@@ -141,3 +141,27 @@ The first converter was then read as a review reads it, from the netlists, the t
      - high
      - Array loads and averaging resistors of 3 kohm with 80 uA tails, and second-preamplifier loads of 6 kohm with 80 uA tails. An ideal held step to each threshold left 0.29 LSB at the decision at ss_cold before and 0.02 LSB after, with the gain unchanged. The CI ramps then read 0.19 to 0.21 LSB at tt, ss_cold and ff_hot but 0.364 LSB at ss_hot, where block runs still find 0.32 LSB of settling at the decision after ideal held steps. clk_latch now rises four small inverters after clk, 33 to 80 ps before phi1e ends the hold, which read 0.154, 0.259, 0.329 and 0.153 LSB at tt, ss_cold, ss_hot and ff_hot in the CI run of 344101c; ss_hot is still over the limit, and each ramp threshold carries up to 0.12 LSB of read error from the sample step, so the row is open in signoff/pending.
      - ramp bench, row ``ramp_inl_fit`` (best-fit INL at the pins, 0.3 LSB or less at every corner)
+
+The array landing was read the same way, from the changed netlists and testbenches, the layout and its extraction, and the waveforms of a clean-clone CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R22
+     - In power-down nbias is grounded, so after pd falls every preamp2 output sits at VDDA with no difference until the tails carry current, and each StrongARM decides from the memory of its precharge. The CI wake-up record at ss_cold read codes 0, 31, 0, 31 from 13 to 30 ns after the release, and the code sampled just before the release read 31.
+     - medium
+     - The bias gives a latch_reset output that holds every output latch reset in power-down and until a replica tail unit on nbias draws more than a pgate mirror of about 0.7 of its final current. The codes now stay at the power-down code until they are right: WAKE_FIGURES.
+     - wakeup bench, row ``wakeup_stray_codes`` (codes after the release that are neither the power-down code nor within one code of the final code, 0 at every corner); bias bench prints ``reset_release_ns`` and ``reset_tail_ratio``; ``make supplies``
+   * - R23
+     - The two clock rows timed phi2 against phi1, but phi2 no longer drove anything in the T/H, whose hold switch is driven from gb. The overlap that the T/H relies on had no row.
+     - medium
+     - phi2 left the T/H and the top level and stays inside clockgen, where it orders phi1e. Three rows time the gates that switch, at half VDDA with the real T/H as the load: gb rises before the input switches start to open (``clock_sampling_order``), g2n rises after gb (``clock_hold_close``), and g2n falls 0.1 to 0.5 ns after the later of gb falling and ck rising (``clock_hold_release``), so the hold switch is on until the bottom plates are shorted. CLOCK_FIGURES.
+     - clockgen bench, rows ``clock_sampling_order``, ``clock_hold_close`` and ``clock_hold_release`` at every corner
+
+Also noted, without a row: each track starts from zero difference, and the hold switch is still on for 0.2 to 0.3 ns after the input switches close, so the source sees the discharged capacitors and a short between vinp and vinn each cycle. With a 50 ohm source the pins dip from 1.14 to 0.58 V differential at the start of track at tt (T/H testbench). The sample is not affected, because the track settles within its row (``tha_step_settling``), but the kickback belongs in the datasheet's input description and is listed in signoff/pending. The level-shifter testbench now has a row (``lshift_delay_apart``), and the encoder's t inputs are constrained to arrive 0.85 ns after the fall of clk_dig, which covers the later clk_latch.

@@ -12,6 +12,7 @@ from murflash import measure
 ROOT = Path(__file__).resolve().parent.parent
 RECORDS = {"ramp": 156, "sine": 128}
 CYCLES = 59                 # sine cycles in its record
+JOIN_TOLERANCE = 0.01       # V, under one ramp step at the pins (13.5 mV)
 HALVES = 2
 
 
@@ -72,26 +73,32 @@ def run_halves(bench, folder, header, netlist):
 
 def joined_codes(places, keep=None):
     """Inputs and codes of every half in order, each half cut to its last keep codes when keep is given."""
-    inputs, codes = [], []
+    parts = half_codes(places, keep)
+    return np.concatenate([part[0] for part in parts]), np.concatenate([part[1] for part in parts])
+
+
+def half_codes(places, keep=None):
+    parts = []
     for place in places:
         time, columns = measure.read_table(place / "codes.txt", measure.CODE_COLUMNS)
-        half_inputs, half_codes, _ = measure.sampled_codes(time, columns, float(np.max(columns["clk"])))
+        inputs, codes, _ = measure.sampled_codes(time, columns, float(np.max(columns["clk"])))
         if keep is not None:
-            if half_codes.size < keep:
-                raise measure.MeasureError(f"{place.name} holds {half_codes.size} codes, not {keep}")
-            half_inputs, half_codes = half_inputs[-keep:], half_codes[-keep:]
-        inputs.append(half_inputs)
-        codes.append(half_codes)
-    return np.concatenate(inputs), np.concatenate(codes)
+            if codes.size < keep:
+                raise measure.MeasureError(f"{place.name} holds {codes.size} codes, not {keep}")
+            inputs, codes = inputs[-keep:], codes[-keep:]
+        parts.append((inputs, codes))
+    return parts
 
 
 def figures(bench, places):
     if bench == "ramp":
-        inputs, codes = joined_codes(places)
-        # Each half must pick up where the one before ended, which also shows the window reached the deck.
-        if np.any(np.diff(inputs) < -1e-3):
-            raise measure.MeasureError("the halves of the ramp do not rise in order")
-        return measure.ramp_figures(inputs, codes)
+        parts = half_codes(places)
+        # Each half must start where the one before ended, which also shows that the window reached the deck.
+        for before, after in zip(parts, parts[1:]):
+            if abs(after[0][0] - before[0][-1]) > JOIN_TOLERANCE:
+                raise measure.MeasureError("a half of the ramp does not start where the one before ended")
+        return measure.ramp_figures(np.concatenate([part[0] for part in parts]),
+                                    np.concatenate([part[1] for part in parts]))
     size = -(-RECORDS[bench] // HALVES)
     inputs, codes = joined_codes(places, keep=size)
     check_coherent(inputs[-RECORDS[bench]:])

@@ -5,9 +5,12 @@ from murflash import halves, measure
 from test_measure import ideal_codes, ramp, write_codes
 
 
-def write_halves(folder, inputs, codes, parts=2):
+def write_halves(folder, inputs, codes):
+    """Two halves that share their middle sample, as the ramp deck's windows do."""
+    middle = len(inputs) // 2
     places = []
-    for index, (part_inputs, part_codes) in enumerate(zip(np.array_split(inputs, parts), np.array_split(codes, parts))):
+    for index, cut in enumerate((slice(0, middle + 1), slice(middle, None))):
+        part_inputs, part_codes = inputs[cut], codes[cut]
         place = folder / f"half{index + 1}"
         place.mkdir()
         write_codes(place / "codes.txt", part_inputs, part_codes)
@@ -78,8 +81,8 @@ def test_joined_codes_keep_the_last_of_each_half(tmp_path):
     places = write_halves(tmp_path, inputs, codes)
     _, kept = halves.joined_codes(places, keep=4)
     assert kept.size == 8
-    assert np.all(kept[:4] < 10) and np.all(kept[4:] >= 10)
-    assert kept[3] == 9 and kept[-1] == 19
+    assert np.all(kept[:4] <= 10) and np.all(kept[4:] >= 10)
+    assert kept[3] == 10 and kept[-1] == 19
     with pytest.raises(measure.MeasureError):
         halves.joined_codes(places, keep=40)
 
