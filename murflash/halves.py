@@ -133,9 +133,7 @@ def main(argv):
     except (SimulationError, measure.MeasureError, OSError) as error:
         print(f"Error: {error}")
         return 1
-    print("histogram " + " ".join(f"{code}:{count}" for code, count in enumerate(counts)))
-    for name, value in values.items():
-        print(f"{name} = {value:g}")
+    measure.print_figures(values, counts)
     return 0
 
 

@@ -304,6 +304,14 @@ def post_powerdown(folder):
 POSTS = {"power": post_power, "powerdown": post_powerdown, "psr": post_psr, "ramp400": post_ramp, "wakeup": post_wakeup}
 
 
+def print_figures(figures, counts=None):
+    """Figures as signoff reads them, after the histogram line when there is one."""
+    if counts is not None:
+        print("histogram " + " ".join(f"{code}:{count}" for code, count in enumerate(counts)))
+    for name, value in figures.items():
+        print(f"{name} = {value:g}")
+
+
 def main(argv):
     if len(argv) != 1 or argv[0] not in POSTS:
         print(f"usage: python3 -m murflash.measure {{{','.join(POSTS)}}}", file=sys.stderr)
@@ -313,10 +321,7 @@ def main(argv):
     except (MeasureError, spectrum.SpectrumError) as error:
         print(f"Error: {error}")
         return 1
-    if counts is not None:
-        print("histogram " + " ".join(f"{code}:{count}" for code, count in enumerate(counts)))
-    for name, value in figures.items():
-        print(f"{name} = {value:g}")
+    print_figures(figures, counts)
     return 0
 
 

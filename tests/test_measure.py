@@ -336,3 +336,14 @@ def test_repeated_meas_lines_must_agree():
     assert measure.logged_value("i_vdda = -7.2e-06 x\ni_vdda = -7.2e-06 x\n", "i_vdda") == pytest.approx(-7.2e-6)
     with pytest.raises(measure.MeasureError):
         measure.logged_value("i_vdda = -7.2e-06\ni_vdda = -6.0e-06\n", "i_vdda")
+
+
+def test_print_figures_for_signoff(capsys):
+    counts = np.zeros(32, dtype=int)
+    counts[3] = 2
+    measure.print_figures({"missing_codes": 31, "inl_fit_lsb": 0.125}, counts)
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0].startswith("histogram 0:0 1:0 2:0 3:2 4:0")
+    assert lines[1:] == ["missing_codes = 31", "inl_fit_lsb = 0.125"]
+    measure.print_figures({"wake_ns": 40.0})
+    assert capsys.readouterr().out == "wake_ns = 40\n"
