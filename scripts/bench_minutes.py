@@ -15,7 +15,11 @@ def run_minutes(folder):
 def bench_minutes(spec):
     benches = {}
     for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
-        runs = [run_minutes(run) for run in sorted(bench.iterdir()) if run.is_dir()]
+        runs = []
+        for run in sorted(path for path in bench.iterdir() if path.is_dir()):
+            # a bench that runs its record as halves side by side spends the CPU time of each half
+            halves = sorted(run.glob("half*"))
+            runs += [run_minutes(half) for half in halves] if halves else [run_minutes(run)]
         if runs:
             benches[bench.name] = runs
     if not benches:
