@@ -60,15 +60,19 @@ def run_halves(bench, folder, header, netlist):
         jobs.append((place, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=place,
                                                   stdout=log, stderr=subprocess.STDOUT)))
     bad = []
+    seconds = 0.0
     for place, log, job in jobs:
-        code = job.wait()
+        # wait4 gives each half's own CPU time, which the wall time overstates when the cores are shared
+        _, status, usage = os.wait4(job.pid, 0)
+        job.returncode = code = os.waitstatus_to_exitcode(status)
+        seconds += usage.ru_utime + usage.ru_stime
         log.close()
         found = failures((place / "run.log").read_text(errors="replace"))
         if code or found:
             bad.append(f"{place.name}: {found[:2] or code}")
     if bad:
         raise SimulationError("ngspice failed in " + "; ".join(bad))
-    return [place for place, _, _ in jobs]
+    return [place for place, _, _ in jobs], seconds / 60
 
 
 def joined_codes(places, keep=None):
@@ -125,7 +129,7 @@ def main(argv):
     bench = argv[0]
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
-        places = run_halves(bench, folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+        places, minutes = run_halves(bench, folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
         values, counts = figures(bench, places)
     except KeyError as error:
         print(f"Error: {error.args[0]} is not set")
@@ -133,7 +137,7 @@ def main(argv):
     except (SimulationError, measure.MeasureError, OSError) as error:
         print(f"Error: {error}")
         return 1
-    measure.print_figures(values, counts)
+    measure.print_figures(values | {"cpu_minutes": minutes}, counts)
     return 0
 
 

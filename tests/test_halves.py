@@ -110,3 +110,27 @@ def test_main_without_signoff_folder_fails(monkeypatch, capsys):
     assert halves.main(["ramp"]) == 1
     assert "SIGNOFF_DIR" in capsys.readouterr().out
     assert halves.main(["staircase"]) == 2
+
+
+def test_halves_run_side_by_side_and_fail_on_a_bad_deck(tmp_path, monkeypatch):
+    # a stand-in ngspice that fails only in the second half's folder
+    fake = tmp_path / "bin"
+    fake.mkdir()
+    (fake / "ngspice").write_text('#!/bin/sh\ncase "$PWD" in *half2) echo "Error: no such subckt"; exit 1;; esac\n')
+    (fake / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake}:/usr/bin:/bin")
+    with pytest.raises(halves.SimulationError, match="half2"):
+        halves.run_halves("sine", tmp_path, header(tmp_path), "n")
+    assert (tmp_path / "half1" / "run.sp").is_file()
+
+
+def test_halves_report_their_cpu_time(tmp_path, monkeypatch):
+    fake = tmp_path / "bin"
+    fake.mkdir()
+    (fake / "ngspice").write_text("#!/bin/sh\necho done\n")
+    (fake / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake}:/usr/bin:/bin")
+    places, minutes = halves.run_halves("ramp", tmp_path, header(tmp_path), "n")
+    assert [place.name for place in places] == ["half1", "half2"]
+    assert 0 <= minutes < 1
+    assert ".param first=78 count=78" in (tmp_path / "half2" / "run.sp").read_text()

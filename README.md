@@ -78,9 +78,9 @@ The converter's own full scale, from the end thresholds of the CI ramps (`ramp.f
 
 ## Runs outside CI
 
-- Crossed corners (doc/crossed_corners.md, `make crossed`): every block row holds at the six crossings (ss at -20 and 85 C with 1.98 V, ff at -20 and 85 C with 1.62 V, ss with low and ff with high resistors and capacitors) except tha_device_voltage, which reaches 2.10 to 2.12 V wherever VDDA is 1.98 V at the slow corner (open in signoff/pending). The bias tail-current windows are each corner's own and do not apply at the crossings, so the record shows them as missed there. The worst figures at the crossings are DNL 0.26 LSB, INL 0.33 LSB and PSR 58.7 dB (ss_low_rc), T/H step error 0.052 LSB (ss_hot_hv) and bias release 40.7 ns (ff_hot_lv).
-- Supplies apart (doc/supplies_apart.md, `make supplies`, schematic apart from the extracted array): the power-down current stays at 3.37 uA (VDDA 1.62 V, VDDD 1.98 V) and 7.16 uA (1.98 V, 1.62 V) at ff_hot, and every case wakes within 33.4 ns to code 19 for a 0.2 V input. In two of the four cases the codes sampled in power-down read 31 instead of 0 for a few cycles, and the CI run's wake-up bench shows the same at equal supplies at ss_cold, ss_hot and ff_hot. The cause is not found yet, and the case is listed in signoff/pending.
-- Mismatch (doc/mismatch.md, `make mismatch`): over 100 seeds at ss_cold the worst DNL is 0.43 LSB and the worst INL 0.38 LSB, so all 100 meet the specification's limits. That run simulated the array's schematic, because it was made before the extracted array was wired into the converter's configuration.
+- Supplies apart (doc/supplies_apart.md, `make supplies`, extracted array): with VDDA and VDDD at 1.62 and 1.98 V both ways, at ff_hot and ss_cold, every wake-up holds the power-down code 0 until the code is right (no stray code), wakes within 26.7 to 40.0 ns to code 19 for a 0.2 V input, and the power-down current stays at 3.46 uA (VDDA 1.62 V, VDDD 1.98 V) and 7.35 uA (1.98 V, 1.62 V) at ff_hot.
+- Crossed corners (doc/crossed_corners.md, `make crossed`): every block row holds at the six crossings (ss at -20 and 85 C with 1.98 V, ff at -20 and 85 C with 1.62 V, ss with low and ff with high resistors and capacitors) except two T/H rows. tha_device_voltage reaches 2.07 to 2.11 V wherever VDDA is 1.98 V at the slow corner and 2.003 V at ff_high_rc, and tha_common_mode reads 31.6 mV at ss_cold_hv against 30 mV. Both are listed in signoff/pending. The bias tail-current windows are each corner's own and do not apply at the crossings. The worst figures are DNL 0.29 LSB, INL 0.46 LSB and PSR 57.1 dB, T/H step error 0.049 LSB, bias release 42.5 ns, clock hold release 181 to 298 ps and level-shifter delay 208 ps.
+- Mismatch (doc/mismatch.md, `make mismatch`): over 100 seeds at ss_cold with the extracted array (joined fingers), the worst DNL is 0.47 LSB and the worst INL 0.46 LSB, so all 100 meet the specification's limits. The record says "schematic" because signoff names a run after its schematic cells, and each run's cells.spice holds the joined extraction.
 
 ## Array layout
 
