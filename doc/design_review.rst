@@ -139,7 +139,7 @@ The first converter was then read as a review reads it, from the netlists, the t
    * - R21
      - The clocked converter bowed by 0.40 LSB at tt and 0.65 LSB at ss_cold (best fit) while its DC thresholds were straight, because the array and second preamplifier were still settling from the zero input of track when the latch decided.
      - high
-     - Array loads and averaging resistors of 3 kohm with 80 uA tails, and second-preamplifier loads of 6 kohm with 80 uA tails. An ideal held step to each threshold left 0.29 LSB at the decision at ss_cold before and 0.02 LSB after, with the gain unchanged. The CI ramps then read 0.19 to 0.21 LSB at tt, ss_cold and ff_hot but 0.364 LSB at ss_hot, where block runs still find 0.32 LSB of settling at the decision after ideal held steps. clk_latch now rises four small inverters after clk, 33 to 80 ps before phi1e ends the hold, which read 0.154, 0.259, 0.329 and 0.153 LSB at tt, ss_cold, ss_hot and ff_hot in the CI run of 344101c; ss_hot is still over the limit, and each ramp threshold carries up to 0.12 LSB of read error from the sample step, so the row is open in signoff/pending.
+     - Array loads and averaging resistors of 3 kohm with 80 uA tails, and second-preamplifier loads of 6 kohm with 80 uA tails. An ideal held step to each threshold left 0.29 LSB at the decision at ss_cold before and 0.02 LSB after, with the gain unchanged. The CI ramps then read 0.19 to 0.21 LSB at tt, ss_cold and ff_hot but 0.364 LSB at ss_hot, where block runs still find 0.32 LSB of settling at the decision after ideal held steps. clk_latch now rises four small inverters after clk, 33 to 80 ps before phi1e ends the hold, which read 0.154, 0.259, 0.329 and 0.153 LSB at tt, ss_cold, ss_hot and ff_hot in the CI run of 344101c. With the 20 fF route loads of phi1 and phi1e added to the top level, as the block testbenches have them, the CI rehearsal of bee90f5 reads 0.156, 0.274, 0.183 and 0.191 LSB, so the row is met at every corner. Each ramp threshold still carries up to 0.12 LSB of read error from the sample step.
      - ramp bench, row ``ramp_inl_fit`` (best-fit INL at the pins, 0.3 LSB or less at every corner)
 
 The array landing was read the same way, from the changed netlists and testbenches, the layout and its extraction, and the waveforms of a clean-clone CI run.

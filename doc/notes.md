@@ -61,6 +61,7 @@ Each entry is a failure met while building the first converter, with its cause a
 - **Clocked transfer bowed where the DC thresholds were straight.** The ramps read 0.40 LSB of best-fit INL at tt and 0.65 LSB at ss_cold, because the array (6 kohm loads, about 75 fF a node) and the second preamplifier (12 kohm) were still settling from the zero input of track when the latch decided. With an ideal held step to each threshold, 3 kohm array loads and averaging resistors and 6 kohm second-preamplifier loads, each at twice the tail current, leave 0.02 LSB at the decision at ss_cold instead of 0.29 LSB, and the moderate-inversion pairs keep the gain.
 - **Output equalisers fell short.** A PMOS switch across each array and second-preamplifier output pair, closed in track, only halved the shift (0.12 LSB at ss_cold), because the array's common settling mode still started from the saturated units at the ends. It was left out in favour of the faster loads, which need no extra clock phase.
 - **Best-fit INL of 0.36 LSB at ss_hot.** With the faster array and the 2.2 pF T/H the CI ramps read 0.19 LSB at tt and ff_hot and 0.21 at ss_cold, but 0.36 at ss_hot. Block runs at ss_hot outside CI (extracted array with joined fingers, second preamplifiers, latches and clockgen, each threshold bisected in clocked operation after an ideal held step from zero) put the thresholds up to 0.41 LSB outward of their DC values about a quarter of full scale from either end, 0.32 LSB best fit, and with the real T/H 0.33 LSB, so the array and second preamplifier are still settling when the latch decides at ss_hot, where the earlier check at ss_cold left 0.02 LSB. Delaying the rise of clk_latch by four small inverters gave 0.20 LSB in the same block run at ss_hot, 0.15 LSB at tt (0.17 without it) and 0.15 LSB at ff_hot. In whole-converter ramps outside CI (signoff sim, extracted array) that clock read 0.154 LSB at tt, 0.259 at ss_cold, 0.329 at ss_hot and 0.153 at ff_hot, the same as in the CI run of 344101c; two small inverters (clk_latch 145 to 160 ps before phi1e at the slow corners) read 0.181, 0.373, 0.219 and 0.198, and a weak second inverter (clk_latch up to 56 ps after phi1e) 0.215 at ss_cold and 0.274 at ss_hot. The four-inverter clock is kept, as it has the lowest worst figure over the four corners and keeps clk_latch 33 to 80 ps ahead of phi1e, and the row stays open.
+- **Top level lighter than the block testbenches.** The clockgen and T/H testbenches put 20 fF of route on phi1 and phi1e, and 20 fF on phi2, which no longer acts, while the top level had none of them. Removing phi2's load moved the T/H's held common mode at ss_cold with 1.98 V from 25.0 to 31.6 mV, which is over the 30 mV row at that crossing. The top level now carries the phi1 and phi1e loads, so phi1e ends the hold later after clk_latch rises, and the CI ramps read a best-fit INL of 0.156, 0.274, 0.183 and 0.191 LSB at tt, ss_cold, ss_hot and ff_hot, within 0.3 LSB at every corner.
 - **Ramp thresholds read in quarter-LSB steps.** The ramp places each threshold halfway between the two samples on either side of it, which are 0.22 to 0.25 LSB apart, so each threshold carries up to 0.12 LSB of read error, and the best-fit INL profiles of every ramp run show it as a sawtooth of that height. The three latch clocks above differ by less than this at ss_cold and ss_hot, so the ramp cannot rank them there; a finer threshold search in clocked operation (as in the block runs) is the next step.
 - **CI slowed by the extracted array.** Magic's extraction keeps every finger and dummy as a device, 1092 transistors against 234 in the schematic, so a whole-converter ramp took about 73 minutes under full load and CI 76 minutes. The parallel fingers are now joined after extraction (312 devices, nf counting the fingers), which ran a 12-sample ramp 1.7 times faster outside CI with a full tt ramp still at 0.186 LSB of best-fit INL, and the CI run took 58 minutes with 391 CPU-minutes of benches, still set by the ramps.
 - **Single ramps set the length of CI.** Each of the four whole-converter ramps ran 44 to 49 minutes under full load while the other 96 runs ended within 42 minutes, so CI took 53 minutes on this machine against a budget of 50. The ramp and the sine now run as two halves side by side, each half settling for 10 ns at its first sample, and the halves are joined into one record before the figures are formed.
