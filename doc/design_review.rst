@@ -156,12 +156,12 @@ The array landing was read the same way, from the changed netlists and testbench
    * - R22
      - In power-down nbias is grounded, so after pd falls every preamp2 output sits at VDDA with no difference until the tails carry current, and each StrongARM decides from the memory of its precharge. The CI wake-up record at ss_cold read codes 0, 31, 0, 31 from 13 to 30 ns after the release, and the code sampled just before the release read 31.
      - medium
-     - The bias gives a latch_reset output that holds every output latch reset in power-down and until a replica tail unit on nbias draws more than a pgate mirror of about 0.7 of its final current. The codes now stay at the power-down code until they are right: WAKE_FIGURES.
+     - The bias gives a latch_reset output that holds every output latch reset in power-down and until a replica tail unit on nbias draws more than a pgate mirror of about 0.7 of its final current. In the CI rehearsal of d52b307 latch_reset falls 20.1 to 32.5 ns after the release, every code reads 0 until the first right code, and the converter wakes in 30.0 to 43.3 ns with no stray code at any corner. With VDDA and VDDD apart the records show the same (``make supplies``).
      - wakeup bench, row ``wakeup_stray_codes`` (codes after the release that are neither the power-down code nor within one code of the final code, 0 at every corner); bias bench prints ``reset_release_ns`` and ``reset_tail_ratio``; ``make supplies``
    * - R23
      - The two clock rows timed phi2 against phi1, but phi2 no longer drove anything in the T/H, whose hold switch is driven from gb. The overlap that the T/H relies on had no row.
      - medium
-     - phi2 left the T/H and the top level and stays inside clockgen, where it orders phi1e. Three rows time the gates that switch, at half VDDA with the real T/H as the load: gb rises before the input switches start to open (``clock_sampling_order``), g2n rises after gb (``clock_hold_close``), and g2n falls 0.1 to 0.5 ns after the later of gb falling and ck rising (``clock_hold_release``), so the hold switch is on until the bottom plates are shorted. CLOCK_FIGURES.
+     - phi2 left the T/H and the top level and stays inside clockgen, where it orders phi1e. Three rows time the gates that switch, at half VDDA with the real T/H as the load: gb rises before the input switches start to open (``clock_sampling_order``), g2n rises after gb (``clock_hold_close``), and g2n falls 0.1 to 0.5 ns after the later of gb falling and ck rising (``clock_hold_release``), so the hold switch is on until the bottom plates are shorted. In the CI rehearsal of d52b307 the sampling order reads 45 to 78 ps, the hold close 94 to 160 ps and the hold release 181 to 297 ps over the four corners.
      - clockgen bench, rows ``clock_sampling_order``, ``clock_hold_close`` and ``clock_hold_release`` at every corner
 
 Also noted, without a row: each track starts from zero difference, and the hold switch is still on for 0.2 to 0.3 ns after the input switches close, so the source sees the discharged capacitors and a short between vinp and vinn each cycle. With a 50 ohm source the pins dip from 1.14 to 0.58 V differential at the start of track at tt (T/H testbench). The sample is not affected, because the track settles within its row (``tha_step_settling``), but the kickback belongs in the datasheet's input description and is listed in signoff/pending. The level-shifter testbench now has a row (``lshift_delay_apart``), and the encoder's t inputs are constrained to arrive 0.85 ns after the fall of clk_dig, which covers the later clk_latch.

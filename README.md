@@ -20,7 +20,7 @@ The project is judged by `signoff`, the sign-off command installed on the design
 make             # encoder co-simulation library and cell netlist
 make layout      # array layout from layout/array.tcl into build/layout
 make extracted   # the array's extraction with its fingers joined, into build/extracted
-make test        # pytest, then signoff run on every configuration in signoff/ (CI runs this)
+make test        # pytest, then signoff run on every configuration in signoff/, side by side (CI runs this)
 make histogram   # ramp and sine at typical, with the code histogram
 make averaging   # averaging calculation and stage sizes
 make crossed     # block testbenches at the crossings of the ranges, into doc/crossed_corners.md
@@ -31,20 +31,20 @@ make layout-png  # doc/array_layout.png
 
 ## Results
 
-Figures from `signoff run signoff/murflash.toml` through `.ci/run` on a clean clone of commit 344101c (the CI run), which ended SIGNOFF OPEN, except where the run column says otherwise. Every bench that holds the averaging array simulates its capacitance extraction from the drawn layout, with joined fingers. The other blocks are schematics with junction areas and estimated wire loads. Mismatch rows hold six fixed-seed samples at each of the four locked corners (tt, ss_cold, ss_hot, ff_hot). Joining the fingers gives each transistor one mismatch draw instead of one a finger, so the seeds draw other offsets than in earlier runs and the DNL, INL and PSR figures moved.
+Figures from `signoff run signoff/murflash.toml` through `.ci/run` on a clean clone of commit d52b307 (the CI rehearsal), which ended SIGNOFF OPEN, except where the run column says otherwise. Every bench that holds the averaging array simulates its capacitance extraction from the drawn layout, with joined fingers. The other blocks are schematics with junction areas and estimated wire loads. Mismatch rows hold six fixed-seed samples at each of the four locked corners (tt, ss_cold, ss_hot, ff_hot). The bias gained devices in this version, which moves every later mismatch draw of a seed, so DNL, INL and PSR moved from earlier runs.
 
 | row | limit | worst figure | where | source | run |
 |---|---|---|---|---|---|
 | ramp_codes_typical (missing codes) | 0 | 0 (code error 1, a quarter of full scale gives code 23) | tt | extracted array, encoder in d_cosim | CI |
 | sine_codes_typical (missing codes) | 0 | 0 (128 samples, 59 cycles, at least 2 hits a code) | tt | extracted array, encoder in d_cosim | CI |
 | no_missing_code | 0 at every corner | 0 at every corner, at least 3 hits a code | all four | extracted array | CI |
-| dnl | 0.5 LSB | 0.26 LSB | ss_hot sample 5 | extracted array, DC sweep and latch bisection | CI |
-| inl | 0.6 LSB | 0.35 LSB | ss_hot sample 4 | extracted array | CI |
-| psr | 40 dB min | 64.7 dB | ss_cold sample 5 | extracted array, AC | CI |
-| wakeup | 100 ns | 36.7 ns | ss_hot | extracted array | CI |
+| dnl | 0.5 LSB | 0.29 LSB | ss_cold sample 1 | extracted array, DC sweep and latch bisection | CI |
+| inl | 0.6 LSB | 0.46 LSB | ff_hot sample 1 | extracted array | CI |
+| psr | 40 dB min | 57.7 dB | ss_cold sample 1 | extracted array, AC | CI |
+| wakeup | 100 ns | 43.3 ns | ss_hot | extracted array | CI |
 | powerdown_current | 10 uA | 7.40 uA (VDDA 7.28, VDDD 0.11) | ff_hot | extracted array, encoder cells | CI |
-| power | 40 mW | 22.8 mW (VDDA 20.6, VDDD 1.28, references 1.00) | tt | extracted array, encoder cells | CI |
-| bias_startup_release | 100 ns | 40.5 ns | ss_cold | schematic | CI |
+| power | 40 mW | 23.0 mW (VDDA 20.7, VDDD 1.28, references 1.00) | tt | extracted array, encoder cells | CI |
+| bias_startup_release | 100 ns | 43.3 ns | ss_cold | schematic | CI |
 | bias_startup_ramp | 0.99 min | 1.000 | every corner | schematic | CI |
 | encoder_bench (failures) | 0 | 0 | | RTL, Verilator | CI |
 | encoder_reset (unknown bits) | 0 | 0 | | RTL, Icarus | CI |
@@ -53,25 +53,30 @@ Figures from `signoff run signoff/murflash.toml` through `.ci/run` on a clean cl
 | encoder_route (violations) | 0 | 0 | | routed netlist | CI |
 | sndr, model_thresholds | 27 dB min, 0.15 LSB | not built | | model | open (signoff/pending) |
 | no_missing_code_400 (stretch) | 0 | not run | | | open (signoff/pending) |
-| sndr_stretch (stretch) | 29 dB min | not built | | model | open (signoff/pending) |
+| sndr_stretch (stretch) | 29 dB min | not built | | model | stretch, not measured |
 
 The design's own rows, held at every corner:
 
 | row | limit | worst figure | where |
 |---|---|---|---|
 | ramp_code_error | 1 code | 1 | every corner |
-| ramp_inl_fit (best-fit INL at the pins) | 0.3 LSB | 0.329 LSB, missed (tt 0.154, ss_cold 0.259, ff_hot 0.153), each threshold read to within 0.12 LSB | ss_hot |
+| ramp_inl_fit (best-fit INL at the pins) | 0.3 LSB | 0.274 LSB (tt 0.156, ss_hot 0.183, ff_hot 0.191), each threshold read to within 0.12 LSB | ss_cold |
 | wakeup_final_code | 1 code | 0 | every corner |
-| tha_common_mode | 30 mV | 14.8 mV | ss_cold |
-| tha_hd3 | -40 dBc | -45.1 dBc | ff_hot, 136 MHz through 50 ohm |
-| tha_step_settling | 0.1 LSB | 0.092 LSB | ss_hot |
-| tha_device_voltage | 1.98 V | 2.001 V, missed | ff_hot |
-| bias_tail_current_* (six samples, each corner's own window) | within 10 % | 84.8 to 89.2 uA at tt, 60.5 to 64.2 at ss_cold, 78.1 to 81.8 at ss_hot, 121.9 to 127.6 at ff_hot | each corner |
-| clock_nonoverlap_sample | 0 ps min | 86 ps | ff_hot |
-| clock_nonoverlap_track | 0 ps min | 139 ps | ff_hot |
+| wakeup_stray_codes | 0 codes | 0 | every corner |
+| tha_common_mode | 30 mV | 16.5 mV | ss_cold |
+| tha_hd3 | -40 dBc | -45.1 dBc | ss_cold, 136 MHz through 50 ohm |
+| tha_step_settling | 0.1 LSB | 0.077 LSB | ss_hot |
+| tha_device_voltage | 1.98 V | 2.003 V, missed, out of reach after four recorded attempts | ff_hot |
+| clock_sampling_order (gb before ck and ckb) | 0 ps min | 45 ps | ff_hot |
+| clock_hold_close (g2n after gb) | 0 ps min | 94 ps | ff_hot |
+| clock_hold_release (g2n after gb and ck) | 100 to 500 ps | 181 to 297 ps | ff_hot, ss_cold |
+| lshift_delay_apart | 400 ps | 208 ps | ss_hot |
+| bias_tail_current_* (six samples, each corner's own window) | within 10 % | 84.6 to 88.7 uA at tt, 60.4 to 63.8 at ss_cold, 78.0 to 81.4 at ss_hot, 121.8 to 127.1 at ff_hot | each corner |
 | latch_decisions | 0 | 0 | every corner |
 
-The converter's own full scale, from the end thresholds of the CI ramps (`ramp.full_scale_vpp`), is 1.83 Vpp at tt, 1.69 Vpp at ss_cold, 1.72 Vpp at ss_hot and 1.98 Vpp at ff_hot. The ramp spans 2.10 V in 156 samples, which gives 3.91 samples a code at ss_cold and more elsewhere, so each threshold is read to within 0.12 to 0.13 LSB. The sine peaks at 1.0 V, slightly above full scale at tt, so that every code is reached. Its SNDR from the codes is 26.3 dB (27.2 dB in the CI run of a6b0013, before clk_latch was delayed), a transistor figure that includes the clipping. The specification's SNDR comes from the model.
+The output latches are held reset by the bias's latch_reset line in power-down and until a replica tail unit on nbias carries about 70 % of its final current. In the CI wake-up records latch_reset falls 20.1 ns (ff_hot) to 32.5 ns (ss_hot) after pd, and every code reads the power-down code 0 until the first right code (19 for a 0.2 V input).
+
+The converter's own full scale, from the end thresholds of the CI ramps (`ramp.full_scale_vpp`), is 1.83 Vpp at tt, 1.68 Vpp at ss_cold, 1.74 Vpp at ss_hot and 1.98 Vpp at ff_hot. The ramp spans 2.10 V in 156 samples, which gives 3.9 samples a code at ss_cold and more elsewhere, so each threshold is read to within 0.12 to 0.13 LSB. The sine peaks at 1.0 V, slightly above full scale at tt, so that every code is reached. Its SNDR from the codes is 27.1 dB, a transistor figure that includes the clipping. The specification's SNDR comes from the model.
 
 ![Ramp at typical](doc/ramp_tt.png)
 ![INL at typical](doc/inl_tt.png)
@@ -135,9 +140,9 @@ A positive input difference gives a high code. The T/H inverts, so its outputs c
 | layout/ | Magic script of the averaging array |
 | rtl/ | encoder and its co-simulation wrapper |
 | benches/ | ngspice testbenches, one per row of the limits |
-| murflash/ | averaging calculation, measurements, threshold search, spectrum helpers |
+| murflash/ | averaging calculation, measurements, threshold search, the ramp and sine run as halves, spectrum helpers |
 | tb/, flow/ | encoder testbench and reset test, OpenROAD flow on sky130hd |
 | signoff/ | sign-off configurations (murflash.toml, array.toml), the copy of the locked limits, open items, and the crossed corners in signoff/crossed/ |
-| doc/ | averaging calculation record, design review, design notes, records of the runs outside CI |
+| doc/ | averaging calculation record, design review, design notes, records of the runs outside CI, and the attempt records of the out-of-reach row |
 | scripts/ | encoder netlist and synthesis, finger joining of the extracted array, plots, run records and bench minutes |
 | tests/ | pytest for the Python code, test cases |

@@ -65,6 +65,7 @@ Each entry is a failure met while building the first converter, with its cause a
 - **Ramp thresholds read in quarter-LSB steps.** The ramp places each threshold halfway between the two samples on either side of it, which are 0.22 to 0.25 LSB apart, so each threshold carries up to 0.12 LSB of read error, and the best-fit INL profiles of every ramp run show it as a sawtooth of that height. The three latch clocks above differ by less than this at ss_cold and ss_hot, so the ramp cannot rank them there; a finer threshold search in clocked operation (as in the block runs) is the next step.
 - **CI slowed by the extracted array.** Magic's extraction keeps every finger and dummy as a device, 1092 transistors against 234 in the schematic, so a whole-converter ramp took about 73 minutes under full load and CI 76 minutes. The parallel fingers are now joined after extraction (312 devices, nf counting the fingers), which ran a 12-sample ramp 1.7 times faster outside CI with a full tt ramp still at 0.186 LSB of best-fit INL, and the CI run took 58 minutes with 391 CPU-minutes of benches, still set by the ramps.
 - **Single ramps set the length of CI.** Each of the four whole-converter ramps ran 44 to 49 minutes under full load while the other 96 runs ended within 42 minutes, so CI took 53 minutes on this machine against a budget of 50. The ramp and the sine now run as two halves side by side, each half settling for 10 ns at its first sample, and the halves are joined into one record before the figures are formed.
+- **Record window ignored by the halves.** The first split put each half's window parameters ahead of the deck's own defaults, but ngspice keeps the last value of a parameter, so both halves of the sine ran the whole record and the coherence check found a repeated half. The deck's own supply line would have overridden the corner's in the same way. The corner's parameters and the window now follow the deck's lines, as signoff places them for a plain deck, and the ramp must start each half where the one before ended.
 - **Charge tolerance set the time step.** A 30 ns converter run took 2658 time points with ngspice's default chgtol of 1e-14 C and 1401 with 1e-13 C, while trtol had no effect. The converter runs use chgtol = 1e-13, vntol = 10 uV and abstol = 100 pA, which moved 2 of 148 ramp codes by one code at tt.
 
 ## Array layout
