@@ -36,7 +36,7 @@ def threshold_plot(folders, output):
     axis.axhline(-0.6, color="red", linewidth=0.8)
     axis.set_xlabel("threshold")
     axis.set_ylabel("INL (LSB, endpoint)")
-    axis.set_title("Thresholds over mismatch samples, tt, extracted array")
+    axis.set_title("INL of six mismatch samples, tt, extracted array")
     axis.grid(alpha=0.3)
     axis.legend(fontsize=6, ncol=2)
     figure.tight_layout()

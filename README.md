@@ -95,27 +95,26 @@ The 39 units sit in one row at an 11 um pitch, 436 x 41 um with the guard ring. 
 
 ## Testbenches
 
-Each ngspice run is one thread, so its CPU time is the wall time of the run. The minutes below are those of the CI run, taken from the first and last file that signoff wrote in each run's folder (`python3 scripts/bench_minutes.py build/signoff/murflash`). Eight runs share the eight cores, which makes each run slower than alone: a ramp took 43 minutes at tt with three other ramps beside it, and 44 to 49 minutes in CI.
+Each ngspice run is one thread. The minutes below are those of the CI rehearsal of d52b307 on this machine, taken from the first and last file that signoff wrote in each run's folder (`python3 scripts/bench_minutes.py build/signoff/murflash`), so they are wall minutes under load. The ramp and the sine each run as two halves side by side (murflash/halves.py), so for their first 40 minutes up to 13 ngspice runs share the 8 cores, and the wall minutes of every run that overlaps them overstate its CPU time by up to 1.6 times. The ramp and sine commands print the CPU time of both halves (`cpu_minutes`), which the last column gives for them.
 
-| testbench | rows | runs | minutes a run | CPU minutes |
+| testbench | rows | runs | wall minutes a run | CPU minutes |
 |---|---|---|---|---|
-| ramp | ramp_codes_typical, no_missing_code, ramp_code_error, ramp_inl_fit | 4 corners | 44.2 to 49.4 | 190 |
-| sine | sine_codes_typical | tt | 41.5 | 42 |
-| wakeup | wakeup, wakeup_final_code | 4 corners | 6.6 to 7.5 | 28 |
-| thresholds | dnl, inl | 4 corners x 6 samples | 0.9 to 1.2 | 24 |
-| tha | tha_common_mode, tha_hd3, tha_step_settling, tha_device_voltage | 4 corners | 4.3 to 4.8 | 18 |
-| power | power | tt | 14.2 | 14 |
-| powerdown | powerdown_current | ff_hot | 3.5 | 3 |
-| psr | psr | 4 corners x 6 samples | 0.1 to 0.5 | 3 |
-| flow | encoder_setup_slack, encoder_hold_slack, encoder_route | once | 2.9 | 3 |
+| ramp | ramp_codes_typical, no_missing_code, ramp_code_error, ramp_inl_fit | 4 corners x 2 halves | 39.2 to 42.2 | 201 (47.4 to 51.6 a corner) |
+| sine | sine_codes_typical | tt, 2 halves | 37.1 to 37.3 | 45 |
+| thresholds | dnl, inl | 4 corners x 6 samples | 1.6 to 2.6 | 49 or less |
+| wakeup | wakeup, wakeup_final_code, wakeup_stray_codes | 4 corners | 10.6 to 11.7 | 45 or less |
+| tha | tha_common_mode, tha_hd3, tha_step_settling, tha_device_voltage | 4 corners | 4.3 to 5.3 | 19 |
+| power | power | tt | 17.4 | 17 |
+| powerdown | powerdown_current | ff_hot | 5.6 | 6 |
+| psr | psr | 4 corners x 6 samples | 0.1 to 0.8 | 5 |
+| flow | encoder_setup_slack, encoder_hold_slack, encoder_route | once | 3.6 | 4 |
 | bias | bias_startup_release, bias_startup_ramp, bias_tail_current_* | 4 corners x 7 runs | under 0.1 | 1 |
-| latch, clockgen | latch_decisions, clock_nonoverlap_sample, clock_nonoverlap_track | 4 corners each | under 0.2 | 1 |
-| encoder | encoder_bench, encoder_reset | once | 0.4 | under 1 |
-| all | | 101 runs | | 329 |
-| array_dc (signoff/array.toml) | array_gain, array_edge_error, with DRC, LVS and extraction | 4 corners | | 1 for the whole configuration |
+| latch, clockgen, lshift | latch_decisions, clock_sampling_order, clock_hold_close, clock_hold_release, lshift_delay_apart | 4, 4 and 2 runs | under 0.2 | 2 |
+| encoder | encoder_bench, encoder_reset | once | 0.6 | 1 |
+| all | | 108 runs | | 395 or less |
+| array_dc (signoff/array.toml) | array_gain, array_edge_error, with DRC, LVS and extraction | 4 corners | | 4 wall minutes for the whole configuration (DRC 31 s, LVS 12 s, extraction 12 s, rows 151 s, planted fault 29 s), beside the converter's |
 
-The whole CI run of 344101c took 53 minutes (3153 s) on this machine's 8 cores with nothing else running, and the landing CI of the previous version (a6b0013 with later changes to the docs only) took 2550 s (43 minutes), against a budget of 50 and an aim of 30. The four ramps set the time: they start first with the sine and run 44 to 49 minutes under load, while the other 96 runs end within 42 minutes. The aim of 30 minutes is listed in signoff/pending.
-
+The whole CI rehearsal of d52b307 took 2923 s (49 minutes) on this machine's 8 cores with nothing else running, and the one of bee90f5, with the same circuits, 2871 s, against a budget of 50 minutes and an aim of 30. Before the split, the four ramps ran 44 to 49 minutes each and CI took 53 minutes on this machine. The power testbench now starts last, about 30 minutes in, and sets the end. The aim of 30 minutes is listed in signoff/pending.
 
 ## Ports
 
