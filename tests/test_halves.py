@@ -112,24 +112,24 @@ def test_main_without_signoff_folder_fails(monkeypatch, capsys):
     assert halves.main(["staircase"]) == 2
 
 
+def fake_ngspice(folder, monkeypatch, script):
+    """A stand-in ngspice on the path, so the runner can be tested without a simulation."""
+    place = folder / "bin"
+    place.mkdir()
+    (place / "ngspice").write_text("#!/bin/sh\n" + script)
+    (place / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{place}:/usr/bin:/bin")
+
+
 def test_halves_run_side_by_side_and_fail_on_a_bad_deck(tmp_path, monkeypatch):
-    # a stand-in ngspice that fails only in the second half's folder
-    fake = tmp_path / "bin"
-    fake.mkdir()
-    (fake / "ngspice").write_text('#!/bin/sh\ncase "$PWD" in *half2) echo "Error: no such subckt"; exit 1;; esac\n')
-    (fake / "ngspice").chmod(0o755)
-    monkeypatch.setenv("PATH", f"{fake}:/usr/bin:/bin")
+    fake_ngspice(tmp_path, monkeypatch, 'case "$PWD" in *half2) echo "Error: no such subckt"; exit 1;; esac\n')
     with pytest.raises(halves.SimulationError, match="half2"):
         halves.run_halves("sine", tmp_path, header(tmp_path), "n")
     assert (tmp_path / "half1" / "run.sp").is_file()
 
 
 def test_halves_report_their_cpu_time(tmp_path, monkeypatch):
-    fake = tmp_path / "bin"
-    fake.mkdir()
-    (fake / "ngspice").write_text("#!/bin/sh\necho done\n")
-    (fake / "ngspice").chmod(0o755)
-    monkeypatch.setenv("PATH", f"{fake}:/usr/bin:/bin")
+    fake_ngspice(tmp_path, monkeypatch, "echo done\n")
     places, minutes = halves.run_halves("ramp", tmp_path, header(tmp_path), "n")
     assert [place.name for place in places] == ["half1", "half2"]
     assert 0 <= minutes < 1
