@@ -164,4 +164,4 @@ The array landing was read the same way, from the changed netlists and testbench
      - phi2 left the T/H and the top level and stays inside clockgen, where it orders phi1e. Three rows time the gates that switch, at half VDDA with the real T/H as the load: gb rises before the input switches start to open (``clock_sampling_order``), g2n rises after gb (``clock_hold_close``), and g2n falls 0.1 to 0.5 ns after the later of gb falling and ck rising (``clock_hold_release``), so the hold switch is on until the bottom plates are shorted. In the CI rehearsal of d52b307 the sampling order reads 45 to 78 ps, the hold close 94 to 160 ps and the hold release 181 to 297 ps over the four corners.
      - clockgen bench, rows ``clock_sampling_order``, ``clock_hold_close`` and ``clock_hold_release`` at every corner
 
-Also noted, without a row: each track starts from zero difference, and the hold switch is still on for 0.2 to 0.3 ns after the input switches close, so the source sees the discharged capacitors and a short between vinp and vinn each cycle. With a 50 ohm source the pins dip from 1.14 to 0.58 V differential at the start of track at tt (T/H testbench). The sample is not affected, because the track settles within its row (``tha_step_settling``), but the kickback belongs in the datasheet's input description and is listed in signoff/pending. The level-shifter testbench now has a row (``lshift_delay_apart``), and the encoder's t inputs are constrained to arrive 0.85 ns after the fall of clk_dig, which covers the later clk_latch.
+Also noted, without a row: each track starts from zero difference, and the hold switch is still on for 0.18 to 0.30 ns after the input switches close, so the source sees the discharged capacitors and a short between vinp and vinn each cycle. With a 50 ohm source the pins dip from 1.14 to 0.58 V differential at the start of track at tt (T/H testbench). The sample is not affected, because the track settles within its row (``tha_step_settling``), but the kickback belongs in the datasheet's input description and is listed in signoff/pending. The level-shifter testbench now has a row (``lshift_delay_apart``), and the encoder's t inputs are constrained to arrive 0.85 ns after the fall of clk_dig, which covers the later clk_latch.
