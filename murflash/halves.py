@@ -41,15 +41,13 @@ def deck_text(bench, header, netlist, first, count):
     return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body + tail) + "\n"
 
 
-def failures(log):
-    return [line for line in log.splitlines()
-            if line.lower().startswith(("error", "fatal")) or "aborted" in line or "simulation interrupted" in line]
+def half_size(bench):
+    return -(-RECORDS[bench] // HALVES)
 
 
 def run_halves(bench, folder, header, netlist):
     """Start every half at once, wait for all, and fail when any of them failed."""
-    total = RECORDS[bench]
-    size = -(-total // HALVES)
+    total, size = RECORDS[bench], half_size(bench)
     jobs = []
     for half in range(HALVES):
         first = half * size
@@ -67,7 +65,7 @@ def run_halves(bench, folder, header, netlist):
         job.returncode = code = os.waitstatus_to_exitcode(status)
         seconds += usage.ru_utime + usage.ru_stime
         log.close()
-        found = failures((place / "run.log").read_text(errors="replace"))
+        found = measure.simulation_failures((place / "run.log").read_text(errors="replace"))
         if code or found:
             bad.append(f"{place.name}: {found[:2] or code}")
     if bad:
@@ -77,7 +75,10 @@ def run_halves(bench, folder, header, netlist):
 
 def joined_codes(places, keep=None):
     """Inputs and codes of every half in order, each half cut to its last keep codes when keep is given."""
-    parts = half_codes(places, keep)
+    return join(half_codes(places, keep))
+
+
+def join(parts):
     return np.concatenate([part[0] for part in parts]), np.concatenate([part[1] for part in parts])
 
 
@@ -101,17 +102,14 @@ def figures(bench, places):
         for before, after in zip(parts, parts[1:]):
             if abs(after[0][0] - before[0][-1]) > JOIN_TOLERANCE:
                 raise measure.MeasureError("a half of the ramp does not start where the one before ended")
-        return measure.ramp_figures(np.concatenate([part[0] for part in parts]),
-                                    np.concatenate([part[1] for part in parts]))
-    size = -(-RECORDS[bench] // HALVES)
-    inputs, codes = joined_codes(places, keep=size)
+        return measure.ramp_figures(*join(parts))
+    inputs, codes = joined_codes(places, keep=half_size(bench))
     check_coherent(inputs[-RECORDS[bench]:])
     return measure.sine_figures(codes[-RECORDS[bench]:], CYCLES)
 
 
-def check_coherent(inputs, cycles=None, tolerance=0.05):
+def check_coherent(inputs, cycles=CYCLES, tolerance=0.05):
     """The joined inputs must be one sine of the record's cycles, or a half ran at the wrong phase."""
-    cycles = CYCLES if cycles is None else cycles
     phase = 2 * np.pi * cycles * np.arange(inputs.size) / inputs.size
     basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones(inputs.size)])
     fit, *_ = np.linalg.lstsq(basis, inputs, rcond=None)

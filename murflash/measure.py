@@ -259,6 +259,12 @@ def post_wakeup(folder):
             "stray_codes": wake_glitches(read, codes, release[0], asleep)}, None
 
 
+def simulation_failures(log):
+    """Lines of an ngspice log that void its run."""
+    return [line for line in log.splitlines()
+            if line.lower().startswith(("error", "fatal")) or "aborted" in line or "simulation interrupted" in line]
+
+
 def logged_value(text, name):
     # ngspice prints the results of .meas cards twice when a control block runs the analysis
     found = {line.split("=", 1)[1].split()[0] for line in text.splitlines() if line.split("=", 1)[0].strip() == name}

@@ -35,7 +35,7 @@ def run_deck(folder, name, text):
     with open(log, "w") as stream:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
     output = log.read_text(errors="replace")
-    bad = [line for line in output.splitlines() if line.lower().startswith(("error", "fatal")) or "aborted" in line]
+    bad = measure.simulation_failures(output)
     if done.returncode or bad:
         raise SimulationError(f"ngspice failed on {deck}: {bad[:2] or done.returncode}")
     return output

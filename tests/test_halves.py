@@ -50,9 +50,9 @@ def test_deck_needs_the_corner_supply(tmp_path):
 
 
 def test_failures_read_from_the_log():
-    assert halves.failures("Error: unknown subckt\nok\n") == ["Error: unknown subckt"]
-    assert halves.failures("doAnalyses: TRAN:  Timestep too small\nsimulation aborted\n")
-    assert halves.failures("Circuit: ramp\nNo. of Data Rows : 100\n") == []
+    assert measure.simulation_failures("Error: unknown subckt\nok\n") == ["Error: unknown subckt"]
+    assert measure.simulation_failures("doAnalyses: TRAN:  Timestep too small\nsimulation aborted\n")
+    assert measure.simulation_failures("Circuit: ramp\nNo. of Data Rows : 100\n") == []
 
 
 # JOINED RECORDS
