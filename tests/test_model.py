@@ -53,6 +53,18 @@ def test_ideal_quantiser_at_full_scale():
     assert set(result["codes"]) == set(range(32))
 
 
+def test_ideal_quantiser_matches_a_phase_average():
+    # The same quantiser over a million evenly spread phases, without the model's
+    # code: mid-rise steps of one LSB, clipped to codes 0..31, amplitude 16 LSB.
+    phase = (np.arange(1_000_000) + 0.5) / 1_000_000 * 2 * np.pi
+    x = 16 * np.sin(phase)
+    y = np.clip(np.floor(x + 16), 0, 31) - 15.5
+    fundamental = 2 * np.mean(y * np.sin(phase))
+    expected = 10 * np.log10((fundamental ** 2 / 2) / (np.mean(y ** 2) - fundamental ** 2 / 2))
+    result = model.evaluate(ideal_blocks(), level_db=0.0, jitter=0.0)
+    assert result["sndr_db"] == pytest.approx(expected, abs=0.02)
+
+
 def test_breakdown_of_an_ideal_converter_is_the_ideal_quantiser():
     result = model.evaluate(ideal_blocks(), jitter=0.0)
     for value in result["breakdown_db"].values():
