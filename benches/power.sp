@@ -32,23 +32,28 @@ Rinn inn vinn 50
 
 .tran 100p {stop}
 
-* POWER FROM EVERY SUPPLY, REFERENCE AND COMMON-MODE PIN
-* The sources are DC, so each power is its mean voltage times its mean current (murflash.measure)
-.meas tran i_vdda avg i(vdda) from={start} to={stop}
-.meas tran i_vddd avg i(vddd) from={start} to={stop}
-.meas tran i_refh avg i(vrefh) from={start} to={stop}
-.meas tran i_refl avg i(vrefl) from={start} to={stop}
-.meas tran i_vcm avg i(vcm) from={start} to={stop}
-.meas tran v_vdda avg v(vdda) from={start} to={stop}
-.meas tran v_vddd avg v(vddd) from={start} to={stop}
-.meas tran v_refh avg v(vrefh) from={start} to={stop}
-.meas tran v_refl avg v(vrefl) from={start} to={stop}
-.meas tran v_vcm avg v(vcm) from={start} to={stop}
+.csparam start={start}
+.csparam stop={stop}
 
 .control
 set num_threads=1
 save vdda vddd vrefh vrefl vcm i(vdda) i(vddd) i(vrefh) i(vrefl) i(vcm)
 run
+
+* POWER FROM EVERY SUPPLY, REFERENCE AND COMMON-MODE PIN
+* The sources are DC, so each power is its mean voltage times its mean current (murflash.measure).
+* The measures sit here rather than on .meas cards, which would run the transient a second time.
+meas tran i_vdda avg i(vdda) from=$&start to=$&stop
+meas tran i_vddd avg i(vddd) from=$&start to=$&stop
+meas tran i_refh avg i(vrefh) from=$&start to=$&stop
+meas tran i_refl avg i(vrefl) from=$&start to=$&stop
+meas tran i_vcm avg i(vcm) from=$&start to=$&stop
+meas tran v_vdda avg v(vdda) from=$&start to=$&stop
+meas tran v_vddd avg v(vddd) from=$&start to=$&stop
+meas tran v_refh avg v(vrefh) from=$&start to=$&stop
+meas tran v_refl avg v(vrefl) from=$&start to=$&stop
+meas tran v_vcm avg v(vcm) from=$&start to=$&stop
+
 rusage totaltime
 .endc
 .end

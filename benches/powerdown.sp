@@ -31,14 +31,19 @@ Rinn inn vinn 50
 
 .tran 100p {stop}
 
-* SUPPLY CURRENT IN POWER-DOWN
-.meas tran i_vdda avg i(vdda) from={start} to={stop}
-.meas tran i_vddd avg i(vddd) from={start} to={stop}
+.csparam start={start}
+.csparam stop={stop}
 
 .control
 set num_threads=1
 save i(vdda) i(vddd)
 run
+
+* SUPPLY CURRENT IN POWER-DOWN
+* The measures sit here rather than on .meas cards, which would run the transient a second time.
+meas tran i_vdda avg i(vdda) from=$&start to=$&stop
+meas tran i_vddd avg i(vddd) from=$&start to=$&stop
+
 rusage totaltime
 .endc
 .end

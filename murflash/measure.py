@@ -266,7 +266,7 @@ def simulation_failures(log):
 
 
 def logged_value(text, name):
-    # ngspice prints the results of .meas cards twice when a control block runs the analysis
+    # a figure printed twice with two values means the analysis ran twice
     found = {line.split("=", 1)[1].split()[0] for line in text.splitlines() if line.split("=", 1)[0].strip() == name}
     if len(found) != 1:
         raise MeasureError(f"the log holds {len(found)} different values of {name}, not one")

@@ -67,6 +67,7 @@ Each entry is a failure met while building the first converter, with its cause a
 - **Single ramps set the length of CI.** Each of the four whole-converter ramps ran 44 to 49 minutes under full load while the other 96 runs ended within 42 minutes, so CI took 53 minutes on this machine against a budget of 50. The ramp and the sine now run as two halves side by side, each half settling for 10 ns at its first sample, and the halves are joined into one record before the figures are formed.
 - **Record window ignored by the halves.** The first split put each half's window parameters ahead of the deck's own defaults, but ngspice keeps the last value of a parameter, so both halves of the sine ran the whole record and the coherence check found a repeated half. The deck's own supply line would have overridden the corner's in the same way. The corner's parameters and the window now follow the deck's lines, as signoff places them for a plain deck, and the ramp must start each half where the one before ended.
 - **Charge tolerance set the time step.** A 30 ns converter run took 2658 time points with ngspice's default chgtol of 1e-14 C and 1401 with 1e-13 C, while trtol had no effect. The converter runs use chgtol = 1e-13, vntol = 10 uV and abstol = 100 pA, which moved 2 of 148 ramp codes by one code at tt.
+- **Device bypass found a false operating point.** With ngspice's device bypass and the KLU solver a 30 ns converter run took 75 CPU-seconds against 228 and gave the same time points, but gmin stepping then ended at a bias point with nbias at 0.70 V instead of 0.82 V, and a ramp read code 0 for three samples while the bias crept back. Gmin stepping is now left out (gminsteps = 0), so source stepping or the transient operating point finds the right point, and a 40-sample ramp at tt gives the same codes as without bypass.
 
 ## Array layout
 
