@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test pytest signoff histogram averaging plots clean
+.PHONY: all test pytest signoff histogram averaging plots datasheet clean
 
 all: encoder-cosim encoder-netlist
 
@@ -35,9 +35,14 @@ histogram: all extracted
 averaging:
 	$(PYTHON) -m murflash.averaging
 
-# README PLOTS FROM THE LAST FULL RUN
-plots:
-	PYTHONPATH=. $(PYTHON) scripts/plot_results.py build/signoff/murflash
+# PLOTS AND DATASHEET FROM THE LAST FULL RUN
+RESULTS ?= build/signoff/murflash
+
+plots: layout-png
+	PYTHONPATH=. $(PYTHON) scripts/plot_results.py $(RESULTS)
+
+datasheet: plots
+	$(PYTHON) scripts/datasheet.py $(RESULTS)
 
 clean:
 	rm -rf build
