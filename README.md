@@ -27,6 +27,8 @@ make crossed     # block testbenches at the crossings of the ranges, into doc/cr
 make supplies    # power-down and wake-up with VDDA and VDDD apart, into doc/supplies_apart.md
 make mismatch    # thresholds over 100 seeds at ss_cold, into doc/mismatch.md
 make layout-png  # doc/array_layout.png
+make plots       # the plots of the README and the datasheet from the last full run (build/signoff/murflash)
+make datasheet   # the plots, then the tables of figures in doc/datasheet.md from the same run
 ```
 
 ## Results
@@ -79,7 +81,7 @@ The output latches are held reset by the bias's latch_reset line in power-down a
 The converter's own full scale, from the end thresholds of the CI ramps (`ramp.full_scale_vpp`), is 1.83 Vpp at tt, 1.68 Vpp at ss_cold, 1.74 Vpp at ss_hot and 1.98 Vpp at ff_hot. The ramp spans 2.10 V in 156 samples, which gives 3.9 samples a code at ss_cold and more elsewhere, so each threshold is read to within 0.12 to 0.13 LSB. The sine peaks at 1.0 V, slightly above full scale at tt, so that every code is reached. Its SNDR from the codes is 27.1 dB, a transistor figure that includes the clipping. The specification's SNDR comes from the model.
 
 ![Ramp at typical](doc/ramp_tt.png)
-![INL at typical](doc/inl_tt.png)
+![DNL and INL of the worst mismatch sample](doc/linearity_worst.png)
 
 ## Runs outside CI
 
@@ -142,6 +144,6 @@ A positive input difference gives a high code. The T/H inverts, so its outputs c
 | murflash/ | averaging calculation, measurements, threshold search, the ramp and sine run as halves, spectrum helpers |
 | tb/, flow/ | encoder testbench and reset test, OpenROAD flow on sky130hd |
 | signoff/ | sign-off configurations (murflash.toml, array.toml), the copy of the locked limits, open items, and the crossed corners in signoff/crossed/ |
-| doc/ | averaging calculation record, design review, design notes, records of the runs outside CI, and the attempt records of the out-of-reach row |
+| doc/ | datasheet, averaging calculation record, design review, design notes, records of the runs outside CI, and the attempt records of the out-of-reach row |
 | scripts/ | encoder netlist and synthesis, finger joining of the extracted array, plots, run records and bench minutes |
 | tests/ | pytest for the Python code, test cases |

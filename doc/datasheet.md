@@ -12,7 +12,7 @@ murflash is a 5-bit, 300 MS/s flash ADC hard macro on SKY130. It digitises the e
  pd --LS--> [ beta-multiplier bias, start-up, boost ] --> nbias to every tail; latch_reset holds every output latch reset in power-down and until the tails are up
 ```
 
-The analog blocks run on VDDA and the encoder on VDDD. A level shifter (LS) moves each latch output and clk_dig from VDDA to VDDD, and pd from VDDD to VDDA. The averaging array is the only drawn block. Its layout is shown at the end of this note.
+The analog blocks run on VDDA and the encoder on VDDD. A level shifter (LS) moves each latch output and clk_dig from VDDA to VDDD, and pd from VDDD to VDDA. The averaging array is the only drawn block (436 x 41 um with its guard ring, shown at the end of this note), so the macro has no area figure yet.
 
 ## Pins
 
