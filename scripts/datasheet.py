@@ -342,7 +342,7 @@ def run_lines(run, report, commit):
         return [text + "."]
     name, tracked, built = commit
     return [text + f", whose {tracked} tracked inputs are those of commit {name}. "
-            f"The {built} build products that it read (layout, extraction, encoder netlist) were not compared."]
+            f"The {built} build products that it read (such as the layout and its extraction) were not compared."]
 
 
 # DOCUMENT

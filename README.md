@@ -80,6 +80,8 @@ The output latches are held reset by the bias's latch_reset line in power-down a
 
 The converter's own full scale, from the end thresholds of the CI ramps (`ramp.full_scale_vpp`), is 1.83 Vpp at tt, 1.68 Vpp at ss_cold, 1.74 Vpp at ss_hot and 1.98 Vpp at ff_hot. The ramp spans 2.10 V in 156 samples, which gives 3.9 samples a code at ss_cold and more elsewhere, so each threshold is read to within 0.12 to 0.13 LSB. The sine peaks at 1.0 V, slightly above full scale at tt, so that every code is reached. Its SNDR from the codes is 27.1 dB, a transistor figure that includes the clipping. The specification's SNDR comes from the model.
 
+`make plots` draws the plots below, and the datasheet's, from the last full run. Each title names the corner and sample that it shows.
+
 ![Ramp at typical](doc/ramp_tt.png)
 ![DNL and INL of the worst mismatch sample](doc/linearity_worst.png)
 

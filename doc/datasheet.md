@@ -50,7 +50,7 @@ Not generated yet. `make datasheet` fills this table from a full signoff run.
 
 ### Driving the input
 
-Each track phase starts from a zero difference on the sampling capacitors, because the hold switch shorts the bottom plates until the input switches have closed. The driver therefore sees the discharged capacitors, and for 0.18 to 0.30 ns a short between vinp and vinn, at the start of every track phase. In the T/H testbench at tt the pins dip from 1.14 to 0.58 V differential. The held sample is not affected as long as the source settles within the track phase, which the T/H rows check with 50 ohm on each side.
+Each track phase starts from a zero difference, because the hold switch, which shorts the top plates of the sampling capacitors in hold, stays on for 0.18 to 0.30 ns after the input switches close. The driver therefore sees the discharged capacitors, and for that time a short between vinp and vinn, at the start of every track phase. In the T/H testbench at tt the pins dip from 1.14 to 0.58 V differential. The held sample is not affected as long as the source settles within the track phase, which the T/H rows check with 50 ohm on each side.
 
 ### Power-down, wake-up and reset
 
@@ -101,7 +101,7 @@ Not generated yet. `make datasheet` fills this table from a full signoff run.
 
 ### Figure of merit
 
-We give the Walden figure, P / (2^ENOB fs), with P the total power at tt and ENOB = (SNDR - 1.76) / 6.02 from the lowest model SNDR of the mismatch samples at tt, at an input near 140 MHz. For comparison, the 5-bit averaging flash converter of Lin, Chang and Liu ("A 5-bit 4.2-GS/s Flash ADC in 0.13-um CMOS Process", Sect. 6 and Table 2) is given at 3.2 GS/s from its measured power and ENOB. Its effective resolution bandwidth lies above half its sample rate there, so its own figure of merit (eq. (16)) equals the Walden figure.
+We give the Walden figure, P / (2^ENOB fs), with P the total power at tt and ENOB = (SNDR - 1.76) / 6.02 from the lowest model SNDR of the mismatch samples at tt, at an input near 140 MHz. For comparison, the 5-bit flash converter of Lin, Chang and Liu ("A 5-bit 4.2-GS/s Flash ADC in 0.13-um CMOS Process", Sect. 6 and Table 2) is given at 3.2 GS/s from its measured power and ENOB. Its effective resolution bandwidth lies above half its sample rate there, so its own figure of merit (eq. (16)) equals the Walden figure.
 
 <!-- BEGIN merit -->
 Not generated yet. `make datasheet` fills this table from a full signoff run.
