@@ -29,6 +29,10 @@ encoder-cosim-check: $(ENCODER_COSIM_LIB) $(ENCODER_BUILD)/encoder_dig.inc
 	@grep -E '^cosim_[a-z]+ = ' $(ENCODER_BUILD)/cosim_check.log
 
 # BENCH AND RESET TEST
+# failures and unknown_after_reset are judged by their rows. The reset test's
+# other counts have no row, so the target itself fails unless they are zero.
+RESET_COUNTS := uncleared_bits release_errors
+
 $(ENCODER_TB): tb/encoder_tb.sv $(ENCODER_RTL) | $(ENCODER_BUILD)
 	@verilator --binary --timing -Wall -Wno-DECLFILENAME --top-module encoder_tb \
 		--Mdir $(ENCODER_BUILD)/tb -o encoder_tb tb/encoder_tb.sv $(ENCODER_RTL) \
@@ -43,6 +47,9 @@ encoder-bench: $(ENCODER_TB) $(ENCODER_RESET)
 	@grep -qE '^failures = [0-9]+$$' $(ENCODER_BUILD)/bench.log || { echo "bench printed no result"; exit 1; }
 	@grep -qE '^unknown_after_reset = [0-9]+$$' $(ENCODER_BUILD)/reset.log || { echo "reset test printed no result"; exit 1; }
 	@grep -hE '^[a-z_]+ = [0-9]+$$' $(ENCODER_BUILD)/bench.log $(ENCODER_BUILD)/reset.log
+	@for count in $(RESET_COUNTS); do \
+		grep -qE "^$$count = 0$$" $(ENCODER_BUILD)/reset.log || { echo "reset test: $$count is missing or not zero"; exit 1; }; \
+	done
 
 # GATE NETLIST FOR POWER BENCHES
 encoder-netlist: $(ENCODER_CELLS)

@@ -73,20 +73,20 @@ def run_halves(bench, folder, header, netlist):
     return [place for place, _, _ in jobs], seconds / 60
 
 
-def joined_codes(places, keep=None):
+def joined_codes(places, keep=None, skip=0):
     """Inputs and codes of every half in order, each half cut to its last keep codes when keep is given."""
-    return join(half_codes(places, keep))
+    return join(half_codes(places, keep, skip))
 
 
 def join(parts):
     return np.concatenate([part[0] for part in parts]), np.concatenate([part[1] for part in parts])
 
 
-def half_codes(places, keep=None):
+def half_codes(places, keep=None, skip=0):
     parts = []
     for place in places:
         time, columns = measure.read_table(place / "codes.txt", measure.CODE_COLUMNS)
-        inputs, codes, _ = measure.sampled_codes(time, columns, float(np.max(columns["clk"])))
+        inputs, codes, _ = measure.sampled_codes(time, columns, float(np.max(columns["clk"])), skip=skip)
         if keep is not None:
             if codes.size < keep:
                 raise measure.MeasureError(f"{place.name} holds {codes.size} codes, not {keep}")
@@ -97,7 +97,7 @@ def half_codes(places, keep=None):
 
 def figures(bench, places):
     if bench == "ramp":
-        parts = half_codes(places)
+        parts = half_codes(places, skip=measure.RESET_SAMPLES)
         # Each half must start where the one before ended, which also shows that the window reached the deck.
         for before, after in zip(parts, parts[1:]):
             if abs(after[0][0] - before[0][-1]) > JOIN_TOLERANCE:

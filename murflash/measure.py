@@ -12,6 +12,10 @@ from murflash import spectrum
 BITS = 5
 CODES = 2 ** BITS
 LATENCY = 3                 # clk_dig cycles from sample to registered code
+# rst_n rises 2 ns into a converter deck, and the encoder's reset synchroniser
+# then holds its registers for two edges of clk_dig, so the first two samples
+# may read the reset code. A ramp holds its first level for 10 ns, over both.
+RESET_SAMPLES = 2
 FULL_SCALE_INPUT = 1.0 / 0.54  # differential Vpp at the pins: 1 Vpp at the array over the T/H gain with the array as its load
 
 
@@ -53,10 +57,10 @@ def codes_at(time, bits, instants, high):
     return words
 
 
-def sampled_codes(time, columns, clock_high, start=0.0):
-    """Input at each sampling edge of clk and the code that the encoder gives for it."""
+def sampled_codes(time, columns, clock_high, start=0.0, skip=0):
+    """Input at each sampling edge of clk after start, less the first skip, and the code that the encoder gives for it."""
     edges = crossings(time, columns["clk"], clock_high / 2, rising=False)
-    edges = edges[edges >= start]
+    edges = edges[edges >= start][skip:]
     if len(edges) < LATENCY + 2:
         raise MeasureError(f"only {len(edges)} sampling edges of clk after {start * 1e9:g} ns")
     period = float(np.median(np.diff(edges)))
@@ -236,7 +240,7 @@ def sine_figures(record, cycles=59):
 
 def post_ramp(folder):
     time, columns = read_table(folder / "codes.txt", CODE_COLUMNS)
-    inputs, codes, _ = sampled_codes(time, columns, float(np.max(columns["clk"])), start=0.0)
+    inputs, codes, _ = sampled_codes(time, columns, float(np.max(columns["clk"])), skip=RESET_SAMPLES)
     return ramp_figures(inputs, codes)
 
 

@@ -12,11 +12,24 @@ module encoder (
   logic [30:0] tm;
   logic [4:0]  gray_d, gray_q;
   logic [4:0]  binary;
+  logic [1:0]  reset_sync;
+  logic        reset_n;  // rst_n released on clk
+
+  // RESET SYNCHRONISER
+  // rst_n clears every register at once, and its rising edge reaches the
+  // registers only through these two flops, so it needs no timing from the
+  // chip. The input register first samples t on the third rising edge of clk
+  // after rst_n rises.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) reset_sync <= '0;
+    else        reset_sync <= {reset_sync[0], 1'b1};
+
+  assign reset_n = reset_sync[1];
 
   // INPUT REGISTER
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) t_q <= '0;
-    else        t_q <= t;
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) t_q <= '0;
+    else          t_q <= t;
 
   // BUBBLE SUPPRESSION
   // Below the first tap counts as one and above the last as zero, so the
@@ -36,15 +49,15 @@ module encoder (
   assign gray_d[0] = (tm[0] & ~tm[2]) | (tm[4] & ~tm[6]) | (tm[8] & ~tm[10]) | (tm[12] & ~tm[14])
                    | (tm[16] & ~tm[18]) | (tm[20] & ~tm[22]) | (tm[24] & ~tm[26]) | (tm[28] & ~tm[30]);
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) gray_q <= '0;
-    else        gray_q <= gray_d;
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) gray_q <= '0;
+    else          gray_q <= gray_d;
 
   // GRAY TO BINARY
   assign binary = {gray_q[4], ^gray_q[4:3], ^gray_q[4:2], ^gray_q[4:1], ^gray_q[4:0]};
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) code <= '0;
-    else        code <= binary;
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) code <= '0;
+    else          code <= binary;
 
 endmodule

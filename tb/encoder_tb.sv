@@ -4,6 +4,7 @@ module encoder_tb;
 
   localparam int RANDOM_VECTORS = 20000;
   localparam int LATENCY        = 3;
+  localparam int RELEASE_EDGES  = 2;  // rising edges of clk that the reset synchroniser takes
 
   logic        clk;
   logic        rst_n = 1'b0;
@@ -14,6 +15,7 @@ module encoder_tb;
   int          expected [LATENCY];  // codes in flight, oldest last
   int          vectors = 0;
   int          failures = 0;
+  int          held = 0;  // vectors still to be sampled while the registers are held in reset
 
   encoder dut (.clk(clk), .rst_n(rst_n), .t(t), .code(code));
 
@@ -62,9 +64,21 @@ module encoder_tb;
       end
     end
     wanted = (flip < 0) ? ones : reference(ones, flip);
+    if (held > 0) begin
+      wanted = 0;
+      held--;
+    end
     t = thermometer(ones, flip);
     for (int k = LATENCY - 1; k > 0; k--) expected[k] = expected[k-1];
     expected[0] = wanted;
+  endtask
+
+  // The vector on t at release and the next RELEASE_EDGES - 1 are sampled
+  // while the synchroniser still holds the registers, so their codes are zero.
+  task automatic end_reset();
+    @(negedge clk) rst_n = 1'b1;
+    for (int k = 0; k < LATENCY; k++) expected[k] = 0;
+    held = RELEASE_EDGES - 1;
   endtask
 
   task automatic flush();
@@ -72,9 +86,8 @@ module encoder_tb;
   endtask
 
   initial begin
-    for (int k = 0; k < LATENCY; k++) expected[k] = -1;
     repeat (2) @(posedge clk);
-    @(negedge clk) rst_n = 1'b1;
+    end_reset();
 
     // CLEAN CODES UP AND DOWN
     for (int ones = 0; ones <= 31; ones++) apply(ones, -1);
@@ -93,7 +106,7 @@ module encoder_tb;
 
     // RESET BETWEEN CLOCK EDGES
     // Reset is asserted while code holds 31 and must clear it without a clock
-    // edge. The pipeline then holds zeros ahead of the vector left on t.
+    // edge. Codes are zero until the synchroniser lets the registers go.
     repeat (LATENCY + 1) apply(31, -1);
     #0.5 rst_n = 1'b0;
     #0.3;
@@ -102,10 +115,8 @@ module encoder_tb;
       failures++;
       $display("mismatch: code=%0d while reset is asserted", code);
     end
-    @(negedge clk) rst_n = 1'b1;
-    for (int k = 1; k < LATENCY; k++) expected[k] = 0;
-    expected[0] = 31;  // still on t at release
-    for (int ones = 0; ones <= 31; ones++) apply(ones, -1);
+    end_reset();
+    for (int ones = 31; ones >= 0; ones--) apply(ones, -1);
     flush();
 
     $display("vectors = %0d", vectors);

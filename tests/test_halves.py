@@ -5,12 +5,18 @@ from murflash import halves, measure
 from test_measure import ideal_codes, ramp, write_codes
 
 
-def write_halves(folder, inputs, codes):
-    """Two halves that share their middle sample, as the ramp deck's windows do."""
+def write_halves(folder, inputs, codes, hold=0):
+    """Two halves that share their middle sample, as the ramp deck's windows do. With hold, each half
+    first stays at its first level for hold samples, of which the first RESET_SAMPLES read code 0."""
     middle = len(inputs) // 2
     places = []
     for index, cut in enumerate((slice(0, middle + 1), slice(middle, None))):
         part_inputs, part_codes = inputs[cut], codes[cut]
+        if hold:
+            start = np.full(hold, part_codes[0])
+            start[:measure.RESET_SAMPLES] = 0
+            part_inputs = np.concatenate([np.full(hold, part_inputs[0]), part_inputs])
+            part_codes = np.concatenate([start, part_codes])
         place = folder / f"half{index + 1}"
         place.mkdir()
         write_codes(place / "codes.txt", part_inputs, part_codes)
@@ -60,11 +66,21 @@ def test_failures_read_from_the_log():
 def test_ramp_halves_join_into_the_whole_ramp(tmp_path):
     inputs = ramp()
     codes = ideal_codes(inputs)
-    values, counts = halves.figures("ramp", write_halves(tmp_path, inputs, codes))
+    values, counts = halves.figures("ramp", write_halves(tmp_path, inputs, codes, hold=3))
     whole, _ = measure.ramp_figures(inputs, codes)
     assert values["missing_codes"] == 0
+    assert values["code_error_max"] <= 1
     assert values["inl_fit_lsb"] == pytest.approx(whole["inl_fit_lsb"], abs=0.02)
     assert counts.sum() == values["samples"]
+
+
+def test_reset_codes_at_the_start_of_a_half_would_spoil_the_ramp(tmp_path):
+    inputs = ramp()
+    places = write_halves(tmp_path, inputs, ideal_codes(inputs), hold=3)
+    values, _ = measure.ramp_figures(*halves.joined_codes(places))
+    assert values["code_error_max"] >= 15
+    values, _ = halves.figures("ramp", places)
+    assert values["code_error_max"] <= 1
 
 
 def test_ramp_halves_out_of_order_fail(tmp_path):

@@ -16,37 +16,39 @@ Vclk sclk 0 PULSE(0 {vddd} {period/2} 30p 30p {period/2-30p} {period})
 Rclk sclk clk_dig 200
 
 * THERMOMETER VECTORS
-Vt0 st0 0 PWL(0 0 3333p 0 3343p {vddd} 26667p {vddd} 26677p 0)
-Vt1 st1 0 PWL(0 0 3333p 0 3353p {vddd} 26667p {vddd} 26687p 0 30000p 0 30020p {vddd})
-Vt2 st2 0 PWL(0 0 3333p 0 3363p {vddd} 26667p {vddd} 26697p 0 30000p 0 30030p {vddd})
-Vt3 st3 0 PWL(0 0 3333p 0 3373p {vddd} 26667p {vddd} 26707p 0 30000p 0 30040p {vddd})
-Vt4 st4 0 PWL(0 0 3333p 0 3383p {vddd} 26667p {vddd} 26717p 0 30000p 0 30050p {vddd})
-Vt5 st5 0 PWL(0 0 3333p 0 3343p {vddd} 20000p {vddd} 20010p 0 23333p 0 23343p {vddd} 26667p {vddd} 26677p 0 30000p 0 30010p {vddd})
-Vt6 st6 0 PWL(0 0 3333p 0 3353p {vddd} 26667p {vddd} 26687p 0 30000p 0 30020p {vddd})
-Vt7 st7 0 PWL(0 0 3333p 0 3363p {vddd} 26667p {vddd} 26697p 0 30000p 0 30030p {vddd})
-Vt8 st8 0 PWL(0 0 3333p 0 3373p {vddd} 26667p {vddd} 26707p 0 30000p 0 30040p {vddd})
-Vt9 st9 0 PWL(0 0 3333p 0 3383p {vddd} 26667p {vddd} 26717p 0 30000p 0 30050p {vddd})
-Vt10 st10 0 PWL(0 0 3333p 0 3343p {vddd} 10000p {vddd} 10010p 0 13333p 0 13343p {vddd} 20000p {vddd} 20010p 0 23333p 0 23343p {vddd} 26667p {vddd} 26677p 0 30000p 0 30010p {vddd})
-Vt11 st11 0 PWL(0 0 3333p 0 3353p {vddd} 10000p {vddd} 10020p 0 13333p 0 13353p {vddd} 20000p {vddd} 20020p 0 23333p 0 23353p {vddd} 26667p {vddd} 26687p 0 30000p 0 30020p {vddd})
-Vt12 st12 0 PWL(0 0 3333p 0 3363p {vddd} 10000p {vddd} 10030p 0 13333p 0 13363p {vddd} 20000p {vddd} 20030p 0 23333p 0 23363p {vddd} 26667p {vddd} 26697p 0 30000p 0 30030p {vddd})
-Vt13 st13 0 PWL(0 0 3333p 0 3373p {vddd} 10000p {vddd} 10040p 0 13333p 0 13373p {vddd} 20000p {vddd} 20040p 0 23333p 0 23373p {vddd} 26667p {vddd} 26707p 0 30000p 0 30040p {vddd})
-Vt14 st14 0 PWL(0 0 3333p 0 3383p {vddd} 10000p {vddd} 10050p 0 13333p 0 13383p {vddd} 20000p {vddd} 20050p 0 23333p 0 23383p {vddd} 26667p {vddd} 26717p 0 30000p 0 30050p {vddd})
-Vt15 st15 0 PWL(0 0 3333p 0 3343p {vddd} 10000p {vddd} 10010p 0 13333p 0 13343p {vddd} 16667p {vddd} 16677p 0 23333p 0 23343p {vddd} 26667p {vddd} 26677p 0 30000p 0 30010p {vddd})
-Vt16 st16 0 PWL(0 0 3333p 0 3353p {vddd} 10000p {vddd} 10020p 0 23333p 0 23353p {vddd} 26667p {vddd} 26687p 0 30000p 0 30020p {vddd})
-Vt17 st17 0 PWL(0 0 3333p 0 3363p {vddd} 10000p {vddd} 10030p 0 23333p 0 23363p {vddd} 26667p {vddd} 26697p 0 30000p 0 30030p {vddd})
-Vt18 st18 0 PWL(0 0 3333p 0 3373p {vddd} 10000p {vddd} 10040p 0 23333p 0 23373p {vddd} 26667p {vddd} 26707p 0 30000p 0 30040p {vddd})
-Vt19 st19 0 PWL(0 0 3333p 0 3383p {vddd} 10000p {vddd} 10050p 0 23333p 0 23383p {vddd} 26667p {vddd} 26717p 0 30000p 0 30050p {vddd})
-Vt20 st20 0 PWL(0 0 3333p 0 3343p {vddd} 10000p {vddd} 10010p 0 30000p 0 30010p {vddd})
-Vt21 st21 0 PWL(0 0 3333p 0 3353p {vddd} 6667p {vddd} 6687p 0 30000p 0 30020p {vddd})
-Vt22 st22 0 PWL(0 0 3333p 0 3363p {vddd} 6667p {vddd} 6697p 0 30000p 0 30030p {vddd})
-Vt23 st23 0 PWL(0 0 3333p 0 3373p {vddd} 6667p {vddd} 6707p 0 30000p 0 30040p {vddd})
-Vt24 st24 0 PWL(0 0 3333p 0 3383p {vddd} 6667p {vddd} 6717p 0 30000p 0 30050p {vddd})
-Vt25 st25 0 PWL(0 0 3333p 0 3343p {vddd} 6667p {vddd} 6677p 0 23333p 0 23343p {vddd} 26667p {vddd} 26677p 0 30000p 0 30010p {vddd})
-Vt26 st26 0 PWL(0 0 3333p 0 3353p {vddd} 6667p {vddd} 6687p 0 30000p 0 30020p {vddd})
-Vt27 st27 0 PWL(0 0 3333p 0 3363p {vddd} 6667p {vddd} 6697p 0 30000p 0 30030p {vddd})
-Vt28 st28 0 PWL(0 0 3333p 0 3373p {vddd} 6667p {vddd} 6707p 0 30000p 0 30040p {vddd})
-Vt29 st29 0 PWL(0 0 3333p 0 3383p {vddd} 6667p {vddd} 6717p 0 30000p 0 30050p {vddd})
-Vt30 st30 0 PWL(0 0 3333p 0 3343p {vddd} 6667p {vddd} 6677p 0 26667p 0 26677p {vddd})
+* The first vector waits two periods after the release, while the reset
+* synchroniser holds the registers.
+Vt0 st0 0 PWL(0 0 10000p 0 10010p {vddd} 33334p {vddd} 33344p 0)
+Vt1 st1 0 PWL(0 0 10000p 0 10020p {vddd} 33334p {vddd} 33354p 0 36667p 0 36687p {vddd})
+Vt2 st2 0 PWL(0 0 10000p 0 10030p {vddd} 33334p {vddd} 33364p 0 36667p 0 36697p {vddd})
+Vt3 st3 0 PWL(0 0 10000p 0 10040p {vddd} 33334p {vddd} 33374p 0 36667p 0 36707p {vddd})
+Vt4 st4 0 PWL(0 0 10000p 0 10050p {vddd} 33334p {vddd} 33384p 0 36667p 0 36717p {vddd})
+Vt5 st5 0 PWL(0 0 10000p 0 10010p {vddd} 26667p {vddd} 26677p 0 30000p 0 30010p {vddd} 33334p {vddd} 33344p 0 36667p 0 36677p {vddd})
+Vt6 st6 0 PWL(0 0 10000p 0 10020p {vddd} 33334p {vddd} 33354p 0 36667p 0 36687p {vddd})
+Vt7 st7 0 PWL(0 0 10000p 0 10030p {vddd} 33334p {vddd} 33364p 0 36667p 0 36697p {vddd})
+Vt8 st8 0 PWL(0 0 10000p 0 10040p {vddd} 33334p {vddd} 33374p 0 36667p 0 36707p {vddd})
+Vt9 st9 0 PWL(0 0 10000p 0 10050p {vddd} 33334p {vddd} 33384p 0 36667p 0 36717p {vddd})
+Vt10 st10 0 PWL(0 0 10000p 0 10010p {vddd} 16667p {vddd} 16677p 0 20000p 0 20010p {vddd} 26667p {vddd} 26677p 0 30000p 0 30010p {vddd} 33334p {vddd} 33344p 0 36667p 0 36677p {vddd})
+Vt11 st11 0 PWL(0 0 10000p 0 10020p {vddd} 16667p {vddd} 16687p 0 20000p 0 20020p {vddd} 26667p {vddd} 26687p 0 30000p 0 30020p {vddd} 33334p {vddd} 33354p 0 36667p 0 36687p {vddd})
+Vt12 st12 0 PWL(0 0 10000p 0 10030p {vddd} 16667p {vddd} 16697p 0 20000p 0 20030p {vddd} 26667p {vddd} 26697p 0 30000p 0 30030p {vddd} 33334p {vddd} 33364p 0 36667p 0 36697p {vddd})
+Vt13 st13 0 PWL(0 0 10000p 0 10040p {vddd} 16667p {vddd} 16707p 0 20000p 0 20040p {vddd} 26667p {vddd} 26707p 0 30000p 0 30040p {vddd} 33334p {vddd} 33374p 0 36667p 0 36707p {vddd})
+Vt14 st14 0 PWL(0 0 10000p 0 10050p {vddd} 16667p {vddd} 16717p 0 20000p 0 20050p {vddd} 26667p {vddd} 26717p 0 30000p 0 30050p {vddd} 33334p {vddd} 33384p 0 36667p 0 36717p {vddd})
+Vt15 st15 0 PWL(0 0 10000p 0 10010p {vddd} 16667p {vddd} 16677p 0 20000p 0 20010p {vddd} 23334p {vddd} 23344p 0 30000p 0 30010p {vddd} 33334p {vddd} 33344p 0 36667p 0 36677p {vddd})
+Vt16 st16 0 PWL(0 0 10000p 0 10020p {vddd} 16667p {vddd} 16687p 0 30000p 0 30020p {vddd} 33334p {vddd} 33354p 0 36667p 0 36687p {vddd})
+Vt17 st17 0 PWL(0 0 10000p 0 10030p {vddd} 16667p {vddd} 16697p 0 30000p 0 30030p {vddd} 33334p {vddd} 33364p 0 36667p 0 36697p {vddd})
+Vt18 st18 0 PWL(0 0 10000p 0 10040p {vddd} 16667p {vddd} 16707p 0 30000p 0 30040p {vddd} 33334p {vddd} 33374p 0 36667p 0 36707p {vddd})
+Vt19 st19 0 PWL(0 0 10000p 0 10050p {vddd} 16667p {vddd} 16717p 0 30000p 0 30050p {vddd} 33334p {vddd} 33384p 0 36667p 0 36717p {vddd})
+Vt20 st20 0 PWL(0 0 10000p 0 10010p {vddd} 16667p {vddd} 16677p 0 36667p 0 36677p {vddd})
+Vt21 st21 0 PWL(0 0 10000p 0 10020p {vddd} 13334p {vddd} 13354p 0 36667p 0 36687p {vddd})
+Vt22 st22 0 PWL(0 0 10000p 0 10030p {vddd} 13334p {vddd} 13364p 0 36667p 0 36697p {vddd})
+Vt23 st23 0 PWL(0 0 10000p 0 10040p {vddd} 13334p {vddd} 13374p 0 36667p 0 36707p {vddd})
+Vt24 st24 0 PWL(0 0 10000p 0 10050p {vddd} 13334p {vddd} 13384p 0 36667p 0 36717p {vddd})
+Vt25 st25 0 PWL(0 0 10000p 0 10010p {vddd} 13334p {vddd} 13344p 0 30000p 0 30010p {vddd} 33334p {vddd} 33344p 0 36667p 0 36677p {vddd})
+Vt26 st26 0 PWL(0 0 10000p 0 10020p {vddd} 13334p {vddd} 13354p 0 36667p 0 36687p {vddd})
+Vt27 st27 0 PWL(0 0 10000p 0 10030p {vddd} 13334p {vddd} 13364p 0 36667p 0 36697p {vddd})
+Vt28 st28 0 PWL(0 0 10000p 0 10040p {vddd} 13334p {vddd} 13374p 0 36667p 0 36707p {vddd})
+Vt29 st29 0 PWL(0 0 10000p 0 10050p {vddd} 13334p {vddd} 13384p 0 36667p 0 36717p {vddd})
+Vt30 st30 0 PWL(0 0 10000p 0 10010p {vddd} 13334p {vddd} 13344p 0 33334p 0 33344p {vddd})
 Rt0 st0 t0 200
 Rt1 st1 t1 200
 Rt2 st2 t2 200
@@ -96,13 +98,13 @@ Crtl4 rtl4 0 5f
 .control
 set num_threads=1
 save v(vddd) i(vddd) v(gate0) v(rtl0) v(gate1) v(rtl1) v(gate2) v(rtl2) v(gate3) v(rtl3) v(gate4) v(rtl4)
-tran 5p 45.000n
+tran 5p 51.667n
 if length(time) < 100
   echo encoder cells: transient failed
   quit 1
 end
 let vddd_current = 1
-meas tran vddd_current avg i(vddd) from=5n to=45n
+meas tran vddd_current avg i(vddd) from=11.667n to=51.667n
 if vddd_current > 0
   echo supply current not measured
   quit 1
@@ -115,7 +117,7 @@ linearize v(vddd) v(gate0) v(rtl0) v(gate1) v(rtl1) v(gate2) v(rtl2) v(gate3) v(
 compose expect values 0 31 21 10 16 15 10 20 0 31
 let half = v(vddd)[0] / 2
 let step = time[1] - time[0]
-if time[length(time) - 1] < (length(expect) + 3) * 3.333333e-9
+if time[length(time) - 1] < (length(expect) + 5) * 3.333333e-9
   echo transient ends before the last check
   quit 1
 end
@@ -124,7 +126,7 @@ let mismatches = 0
 while n < length(expect)
   let gate = -1
   let rtl = -1
-  let index = floor((n + 3) * 3.333333e-9 / step + 0.5)
+  let index = floor((n + 5) * 3.333333e-9 / step + 0.5)
   let gate = (v(gate0)[index] gt half) + 2 * (v(gate1)[index] gt half) + 4 * (v(gate2)[index] gt half) + 8 * (v(gate3)[index] gt half) + 16 * (v(gate4)[index] gt half)
   let rtl = (v(rtl0)[index] gt half) + 2 * (v(rtl1)[index] gt half) + 4 * (v(rtl2)[index] gt half) + 8 * (v(rtl3)[index] gt half) + 16 * (v(rtl4)[index] gt half)
   let wanted = expect[n]

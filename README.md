@@ -46,11 +46,11 @@ Figures from `signoff run signoff/murflash.toml` through `.ci/run` on a clean cl
 | power | 40 mW | 23.0 mW (VDDA 20.7, VDDD 1.28, references 1.00) | tt | extracted array, encoder cells | CI |
 | bias_startup_release | 100 ns | 43.3 ns | ss_cold | schematic | CI |
 | bias_startup_ramp | 0.99 min | 1.000 | every corner | schematic | CI |
-| encoder_bench (failures) | 0 | 0 | | RTL, Verilator | CI |
-| encoder_reset (unknown bits) | 0 | 0 | | RTL, Icarus | CI |
-| encoder_setup_slack | 0 ns min | +0.453 ns | ss_n40C_1v60, 5 % derate | routed netlist | CI |
-| encoder_hold_slack | 0 ns min | +0.211 ns | ff_n40C_1v95, 5 % derate | routed netlist | CI |
-| encoder_route (violations) | 0 | 0 | | routed netlist | CI |
+| encoder_bench (failures) | 0 | 0 | | RTL with reset synchroniser, Verilator | signoff sim |
+| encoder_reset (unknown bits) | 0 | 0 | | RTL with reset synchroniser, Icarus | signoff sim |
+| encoder_setup_slack | 0 ns min | +0.457 ns | ss_n40C_1v60, 5 % derate | routed netlist | signoff sim |
+| encoder_hold_slack | 0 ns min | +0.161 ns | ff_n40C_1v95, 5 % derate | routed netlist | signoff sim |
+| encoder_route (violations) | 0 | 0 | | routed netlist | signoff sim |
 | sndr, model_thresholds | 27 dB min, 0.15 LSB | not built | | model | open (signoff/pending) |
 | no_missing_code_400 (stretch) | 0 | not run | | | open (signoff/pending) |
 | sndr_stretch (stretch) | 29 dB min | not built | | model | stretch, not measured |
@@ -125,7 +125,7 @@ The whole CI rehearsal of d52b307 took 2923 s (49 minutes) on this machine's 8 c
 | vrefh, vrefl | input | analog | 1.5625 V and 0.9375 V, ladder ends (vcm plus and minus 20 steps of 15.625 mV) |
 | clk | input | VDDA | sample clock, 300 MHz, 50 % duty, falling edge samples |
 | pd | input | VDDD | power-down, active high |
-| rst_n | input | VDDD | encoder reset, active low |
+| rst_n | input | VDDD | encoder reset, active low and asynchronous: asserting it clears every register at once, and the registers leave reset on the second rising edge of clk_dig after it rises |
 | code[4:0] | output | VDDD | binary code, registered, three clk_dig cycles after the sample |
 | vdda, vddd, vss | supply | | 1.62 to 1.98 V each, one ground |
 

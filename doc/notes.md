@@ -49,6 +49,7 @@ Each entry is a failure met while building the first converter, with its cause a
 - **Setup missed by 0.68 ns at ss_n40C_1v60.** The synthesis speed script built the Gray OR trees from or4_1 cells (1.3 ns each there). ABC_AREA = 1 gives +0.45 ns of slack.
 - **rst_n removal missed by 0.27 ns.** One buf_4 drove 36 RESET_B pins with a 0.87 ns edge. set_max_transition 0.4 and set_max_fanout 10 fixed it.
 - **Reset test blind to one register.** With the clock running during reset, a missing reset on gray_q was not seen. The test now also asserts reset with the clock stopped and checks every edge after release.
+- **rst_n needed timing from the chip.** Every register took rst_n on its RESET_B pin, so the flow timed rst_n as an input clocked by clk_dig and the chip had to release it on that clock. Two flops on clk_dig now release the registers, and the flow times only this synchronised reset (recovery and removal from the second flop), with the paths from rst_n false. The input register first samples t on the third rising edge of clk_dig after rst_n rises, and the converter testbenches release rst_n 2 ns in, so their first two samples read the reset code 0. The second half of the ramp starts at mid-scale, where those two read 0 instead of 15 or 16, so the ramps now leave out their first two samples. Each half holds its first level for 10 ns, which covers them. The sine keeps only the last 64 codes of each half, and the wake-up testbench reads the power-down code 0 before the release, the same as the reset code, so neither changed.
 
 ## Converter
 
