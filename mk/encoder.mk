@@ -7,7 +7,7 @@ ENCODER_SYNTH := $(ENCODER_BUILD)/encoder_synth.v
 ENCODER_CELLS := $(ENCODER_BUILD)/encoder_cells.spice
 
 .PHONY: encoder-cosim encoder-cosim-check encoder-bench encoder-netlist encoder-cells-check \
-        encoder-test encoder-flow
+        encoder-test encoder-flow slack-report
 
 # CO-SIMULATION LIBRARY
 # vlnggen exits with 0 even when Verilator fails, so the library is removed
@@ -72,6 +72,11 @@ encoder-test:
 # ORFS FLOW
 encoder-flow:
 	@python3 flow/run.py
+
+# SLACK RECORD
+slack-report: encoder-flow
+	@python3 scripts/slack_report.py doc/encoder_slack.md
+	@echo "wrote doc/encoder_slack.md"
 
 $(ENCODER_BUILD):
 	@mkdir -p $@

@@ -27,6 +27,7 @@ make crossed     # block testbenches at the crossings of the ranges, into doc/cr
 make supplies    # power-down and wake-up with VDDA and VDDD apart, into doc/supplies_apart.md
 make mismatch    # thresholds over 100 seeds at ss_cold, into doc/mismatch.md
 make layout-png  # doc/array_layout.png
+make slack-report  # encoder flow, then its slack at 3.33 and 2.5 ns into doc/encoder_slack.md
 ```
 
 ## Results
