@@ -1,7 +1,8 @@
 ramp400: whole converter at 400 MS/s, differential ramp at four samples per code
 .param vdd=1.8 vddd=1.8
-.param period=2.5n samples=156 span=2.10 start=10n
-.param stop={start+(samples+5)*period}
+.param period=2.5n samples=156 span=2.10 start=10n first=0 count=156
+.param low={span*(first/samples-0.5)} high={span*((first+count)/samples-0.5)}
+.param stop={start+(count+5)*period}
 
 .include $ROOT/cells/adc.spice
 .include $ROOT/benches/encoder.inc
@@ -24,8 +25,9 @@ Xadc vinp vinn vcm vrefh vrefl clk pd t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 
 Xenc rst_n clk_dig t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 code0 code1 code2 code3 code4 vddd 0 encoder_dig
 
 * INPUT, 50 OHM PER SIDE
-Vinp inp 0 PWL(0 {0.9-span/4} {start} {0.9-span/4} {start+samples*period} {0.9+span/4})
-Vinn inn 0 PWL(0 {0.9+span/4} {start} {0.9+span/4} {start+samples*period} {0.9-span/4})
+* samples first to first+count-1 of the whole ramp, after a settling time at the first
+Vinp inp 0 PWL(0 {0.9+low/2} {start} {0.9+low/2} {start+count*period} {0.9+high/2})
+Vinn inn 0 PWL(0 {0.9-low/2} {start} {0.9-low/2} {start+count*period} {0.9-high/2})
 Rinp inp vinp 50
 Rinn inn vinn 50
 
@@ -34,8 +36,11 @@ Rinn inn vinn 50
 .control
 set num_threads=1
 set wr_singlescale
-save clk vinp vinn vddd code0 code1 code2 code3 code4
+save clk vinp vinn vddd code0 code1 code2 code3 code4 clk_dig xadc.phi1e xadc.clk_latch t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30
 run
 wrdata codes.txt v(clk) v(vinp)-v(vinn) v(vddd) v(code0) v(code1) v(code2) v(code3) v(code4)
+* clock phases and thermometer lines, for the time the preamps settle and the margin of t at the encoder
+wrdata lines.txt v(clk_dig) v(xadc.phi1e) v(xadc.clk_latch) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(t16) v(t17) v(t18) v(t19) v(t20) v(t21) v(t22) v(t23) v(t24) v(t25) v(t26) v(t27) v(t28) v(t29) v(t30)
+rusage totaltime
 .endc
 .end

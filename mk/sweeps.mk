@@ -5,9 +5,10 @@ CROSSED_BENCHES := tha bias latch lshift clockgen psr thresholds
 CROSSED := $(SIGNOFF) sim signoff/crossed/murflash-crossed.toml $(CROSSED_BENCHES) --corner $(CROSSINGS) --samples 2
 SUPPLIES := $(SIGNOFF) sim signoff/murflash.toml powerdown wakeup --corner ff_hot,ss_cold
 MISMATCH := $(SIGNOFF) sim signoff/murflash.toml thresholds --corner ss_cold --samples 100
+RAMP400 := $(SIGNOFF) sim signoff/stretch/murflash-400.toml ramp400 --corner ss_cold,ss_hot
 RECORD := $(PYTHON) scripts/record_runs.py
 
-.PHONY: crossed supplies mismatch
+.PHONY: crossed supplies mismatch ramp400
 
 crossed: all layout
 	-$(CROSSED) -j 4 --out build/crossed > build/crossed.log 2>&1
@@ -26,3 +27,10 @@ supplies: all layout
 mismatch: all layout
 	-$(MISMATCH) -j 3 --out build/mismatch > build/mismatch.log 2>&1
 	$(RECORD) "Threshold mismatch over 100 seeds" "$(MISMATCH)" build/mismatch/spec/values.csv --mismatch > doc/mismatch.md
+
+# 400 MS/s mode on the extracted array, with the encoder's slack at 2.5 ns.
+# One corner at a time, as each ramp runs its two halves side by side.
+ramp400: all extracted slack-report
+	-$(RAMP400) -j 1 --out build/ramp400 > build/ramp400.log 2>&1
+	$(PYTHON) scripts/ramp400_record.py "$(RAMP400)" build/ramp400.log > build/ramp400.md
+	mv build/ramp400.md doc/ramp400.md

@@ -1,4 +1,4 @@
-"""Whole-converter ramp and sine run as two halves side by side, joined into one record."""
+"""Whole-converter ramps and sine run as two halves side by side, joined into one record."""
 
 import os
 import subprocess
@@ -10,7 +10,8 @@ import numpy as np
 from murflash import measure
 
 ROOT = Path(__file__).resolve().parent.parent
-RECORDS = {"ramp": 156, "sine": 128}
+RECORDS = {"ramp": 156, "ramp400": 156, "sine": 128}
+RAMPS = ("ramp", "ramp400")
 CYCLES = 59                 # sine cycles in its record
 JOIN_TOLERANCE = 0.01       # V, under one ramp step at the pins (13.5 mV)
 HALVES = 2
@@ -96,16 +97,27 @@ def half_codes(places, keep=None, skip=0):
 
 
 def figures(bench, places):
-    if bench == "ramp":
+    if bench in RAMPS:
         parts = half_codes(places, skip=measure.RESET_SAMPLES)
         # Each half must start where the one before ended, which also shows that the window reached the deck.
         for before, after in zip(parts, parts[1:]):
             if abs(after[0][0] - before[0][-1]) > JOIN_TOLERANCE:
                 raise measure.MeasureError("a half of the ramp does not start where the one before ended")
-        return measure.ramp_figures(*join(parts))
+        values, counts = measure.ramp_figures(*join(parts))
+        if bench == "ramp400":
+            values |= timing_figures(places)
+        return values, counts
     inputs, codes = joined_codes(places, keep=half_size(bench))
     check_coherent(inputs[-RECORDS[bench]:])
     return measure.sine_figures(codes[-RECORDS[bench]:], CYCLES)
+
+
+def timing_figures(places):
+    """Line timing of every half: the median decision time, and the shortest margins of t."""
+    parts = [measure.line_figures(place) for place in places]
+    return {"decision_ns": float(np.median([part["decision_ns"] for part in parts])),
+            "t_setup_ns": min(part["t_setup_ns"] for part in parts),
+            "t_hold_ns": min(part["t_hold_ns"] for part in parts)}
 
 
 def check_coherent(inputs, cycles=CYCLES, tolerance=0.05):

@@ -71,6 +71,29 @@ def sampled_codes(time, columns, clock_high, start=0.0, skip=0):
     return inputs, codes_at(time, bits, read, float(np.median(columns["vddd_level"]))), read
 
 
+def decision_time(time, phi1e, clk_latch, level, start=0.0):
+    """Median time from each sampling edge (phi1e falling) to the next rise of clk_latch, when the latches decide."""
+    samples = crossings(time, phi1e, level, rising=False)
+    decisions = crossings(time, clk_latch, level, rising=True)
+    samples = samples[(samples >= start) & (samples < decisions.max(initial=-np.inf))]
+    if samples.size < 4:
+        raise MeasureError(f"only {samples.size} sampling edges followed by a decision")
+    return float(np.median(decisions[np.searchsorted(decisions, samples)] - samples))
+
+
+def line_margins(time, clock, lines, level, start=0.0):
+    """Shortest time from a transition of any line to the next rising clock edge, and from the edge before it."""
+    edges = crossings(time, clock, level, rising=True)
+    changes = np.concatenate([crossings(time, line, level, rising) for line in lines for rising in (True, False)])
+    changes = changes[changes >= start]
+    after = np.searchsorted(edges, changes)
+    inside = (after > 0) & (after < edges.size)
+    if not inside.any():
+        raise MeasureError("no line changes between two clock edges")
+    changes, after = changes[inside], after[inside]
+    return float(np.min(edges[after] - changes)), float(np.min(changes - edges[after - 1]))
+
+
 # CODE STATISTICS
 
 def histogram(codes):
@@ -212,6 +235,21 @@ def _folder():
 
 
 CODE_COLUMNS = ["clk", "vid", "vddd_level"] + [f"code{bit}" for bit in range(BITS)]
+LINE_COLUMNS = ["clk_dig", "phi1e", "clk_latch"] + [f"t{line}" for line in range(CODES - 1)]
+
+
+def line_figures(folder):
+    """Time the preamps settle before the decision, and the margins of t at the encoder's register edge."""
+    time, columns = read_table(folder / "lines.txt", LINE_COLUMNS)
+    vdda, vddd = float(np.max(columns["phi1e"])), float(np.max(columns["clk_dig"]))
+    edges = crossings(time, columns["clk_dig"], vddd / 2, rising=True)
+    if edges.size <= RESET_SAMPLES + LATENCY:
+        raise MeasureError(f"only {edges.size} rising edges of clk_dig")
+    start = edges[RESET_SAMPLES]
+    lines = [columns[f"t{line}"] for line in range(CODES - 1)]
+    setup, hold = line_margins(time, columns["clk_dig"], lines, vddd / 2, start)
+    return {"decision_ns": decision_time(time, columns["phi1e"], columns["clk_latch"], vdda / 2, start) * 1e9,
+            "t_setup_ns": setup * 1e9, "t_hold_ns": hold * 1e9}
 
 
 def ramp_figures(inputs, codes):

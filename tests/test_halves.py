@@ -41,6 +41,13 @@ def test_deck_puts_the_corner_and_window_after_the_defaults(tmp_path):
     assert text[-1] == ".end" and text.count(".end") == 1
 
 
+def test_ramp400_deck_runs_at_400_msps_with_a_window(tmp_path):
+    text = halves.deck_text("ramp400", header(tmp_path), "/run/cells.spice", 78, 78)
+    assert text.startswith("ramp400:") and "period=2.5n" in text
+    assert text.splitlines()[-2] == ".param first=78 count=78"
+    assert "set num_threads=1" in text
+
+
 def test_deck_inlines_the_project_files(tmp_path):
     text = halves.deck_text("sine", header(tmp_path), "n", 64, 64)
     assert "$ROOT" not in text
@@ -81,6 +88,41 @@ def test_reset_codes_at_the_start_of_a_half_would_spoil_the_ramp(tmp_path):
     assert values["code_error_max"] >= 15
     values, _ = halves.figures("ramp", places)
     assert values["code_error_max"] <= 1
+
+
+def write_lines(path, cycles=12, period=2.5e-9, decision=1.1e-9, setup=0.6e-9, late=None):
+    """clk_dig rising at each sampling edge, phi1e falling there, clk_latch rising decision later, and t5
+    toggling setup before every rising edge of clk_dig (late: once, that long after an edge)."""
+    time = np.arange(0, cycles * period, 5e-12)
+    phase = np.mod(time, period)
+    clk_dig = 1.8 * (phase < period / 2)
+    phi1e = 1.8 * (phase >= period / 2)
+    clk_latch = 1.8 * (np.mod(time - decision, period) < period / 2)
+    toggles = np.floor((time + setup) / period)
+    if late is not None:
+        toggles = toggles + ((time > 6 * period + late) & (time < 7 * period - setup))
+    line = 1.8 * np.mod(toggles, 2)
+    lines = [np.zeros_like(time)] * 31
+    lines[5] = line
+    np.savetxt(path, np.column_stack([time, clk_dig, phi1e, clk_latch, *lines]))
+
+
+def test_line_timing_of_the_400_msps_ramp(tmp_path):
+    write_lines(tmp_path / "lines.txt")
+    values = measure.line_figures(tmp_path)
+    assert values["decision_ns"] == pytest.approx(1.1, abs=0.01)
+    assert values["t_setup_ns"] == pytest.approx(0.6, abs=0.01)
+    assert values["t_hold_ns"] == pytest.approx(1.9, abs=0.01)
+    write_lines(tmp_path / "lines.txt", late=0.1e-9)
+    assert measure.line_figures(tmp_path)["t_hold_ns"] == pytest.approx(0.1, abs=0.01)
+
+
+def test_line_timing_needs_its_file_and_every_line(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.line_figures(tmp_path)
+    np.savetxt(tmp_path / "lines.txt", np.zeros((10, 5)))
+    with pytest.raises(measure.MeasureError):
+        measure.line_figures(tmp_path)
 
 
 def test_ramp_halves_out_of_order_fail(tmp_path):

@@ -28,6 +28,7 @@ make supplies    # power-down and wake-up with VDDA and VDDD apart, into doc/sup
 make mismatch    # thresholds over 100 seeds at ss_cold, into doc/mismatch.md
 make layout-png  # doc/array_layout.png
 make slack-report  # encoder flow, then its slack at 3.33 and 2.5 ns into doc/encoder_slack.md
+make ramp400     # ramps at 400 MS/s at ss_cold and ss_hot, into doc/ramp400.md
 ```
 
 ## Results
@@ -53,7 +54,7 @@ Figures from `signoff run signoff/murflash.toml` through `.ci/run` on a clean cl
 | encoder_hold_slack | 0 ns min | +0.161 ns | ff_n40C_1v95, 5 % derate | routed netlist | signoff sim |
 | encoder_route (violations) | 0 | 0 | | routed netlist | signoff sim |
 | sndr, model_thresholds | 27 dB min, 0.15 LSB | not built | | model | open (signoff/pending) |
-| no_missing_code_400 (stretch) | 0 | not run | | | open (signoff/pending) |
+| no_missing_code_400 (stretch) | 0 | 0 in simulation, but the encoder misses 2.5 ns by 0.373 ns at ss_n40C_1v60, so the mode fails | ss_cold, ss_hot | extracted array, encoder in d_cosim, routed encoder netlist | make ramp400, open (signoff/pending) |
 | sndr_stretch (stretch) | 29 dB min | not built | | model | stretch, not measured |
 
 The design's own rows, held at every corner:
@@ -86,6 +87,7 @@ The converter's own full scale, from the end thresholds of the CI ramps (`ramp.f
 
 - Supplies apart (doc/supplies_apart.md, `make supplies`, extracted array): with VDDA and VDDD at 1.62 and 1.98 V both ways, at ff_hot and ss_cold, every wake-up holds the power-down code 0 until the code is right (no stray code), wakes within 26.7 to 40.0 ns to code 19 for a 0.2 V input, and the power-down current stays at 3.46 uA (VDDA 1.62 V, VDDD 1.98 V) and 7.35 uA (1.98 V, 1.62 V) at ff_hot.
 - Crossed corners (doc/crossed_corners.md, `make crossed`): every block row holds at the six crossings (ss at -20 and 85 C with 1.98 V, ff at -20 and 85 C with 1.62 V, ss with low and ff with high resistors and capacitors) except two T/H rows. tha_device_voltage reaches 2.07 to 2.11 V wherever VDDA is 1.98 V at the slow corner and 2.003 V at ff_high_rc, and tha_common_mode reads 31.6 mV at ss_cold_hv against 30 mV. Both are listed in signoff/pending. The bias tail-current windows are each corner's own and do not apply at the crossings. The worst figures are DNL 0.29 LSB, INL 0.46 LSB and PSR 57.1 dB, T/H step error 0.049 LSB, bias release 42.5 ns, clock hold release 181 to 298 ps and level-shifter delay 208 ps.
+- 400 MS/s (doc/ramp400.md, `make ramp400`, extracted array): the ramps at 2.5 ns read no missing code, a code error of 1, a best-fit INL of 0.355 and 0.486 LSB and a full scale of 1.49 and 1.59 Vpp at ss_cold and ss_hot. The encoder misses 2.5 ns by 0.373 ns at the slow Liberty corner (doc/encoder_slack.md, `make slack-report`), so the mode needs one more register stage in the encoder.
 - Mismatch (doc/mismatch.md, `make mismatch`): over 100 seeds at ss_cold with the extracted array (joined fingers), the worst DNL is 0.47 LSB and the worst INL 0.46 LSB, so all 100 meet the specification's limits. The record says "schematic" because signoff names a run after its schematic cells, and each run's cells.spice holds the joined extraction.
 
 ## Array layout

@@ -67,6 +67,7 @@ Each entry is a failure met while building the first converter, with its cause a
 - **CI slowed by the extracted array.** Magic's extraction keeps every finger and dummy as a device, 1092 transistors against 234 in the schematic, so a whole-converter ramp took about 73 minutes under full load and CI 76 minutes. The parallel fingers are now joined after extraction (312 devices, nf counting the fingers), which ran a 12-sample ramp 1.7 times faster outside CI with a full tt ramp still at 0.186 LSB of best-fit INL, and the CI run took 58 minutes with 391 CPU-minutes of benches, still set by the ramps.
 - **Single ramps set the length of CI.** Each of the four whole-converter ramps ran 44 to 49 minutes under full load while the other 96 runs ended within 42 minutes, so CI took 53 minutes on this machine against a budget of 50. The ramp and the sine now run as two halves side by side, each half settling for 10 ns at its first sample, and the halves are joined into one record before the figures are formed.
 - **Record window ignored by the halves.** The first split put each half's window parameters ahead of the deck's own defaults, but ngspice keeps the last value of a parameter, so both halves of the sine ran the whole record and the coherence check found a repeated half. The deck's own supply line would have overridden the corner's in the same way. The corner's parameters and the window now follow the deck's lines, as signoff places them for a plain deck, and the ramp must start each half where the one before ended.
+- **400 MS/s mode fails on the encoder.** Ramps at 2.5 ns outside CI (make ramp400, extracted array) read no missing code at ss_cold and ss_hot, but the encoder netlist placed for 3.33 ns misses 2.5 ns by 0.373 ns at ss_n40C_1v60 on the bubble vote and Gray logic (five cells from t_q to gray_q), and its reset recovery by 0.072 ns behind a 1.07 ns delay cell that the flow adds for removal at the fast corner. A flow placed and routed at 2.5 ns (a copy of the configuration with the SDC period and ABC_CLOCK_PERIOD_IN_PS changed, run by hand) still missed by 0.221 ns, then on the Gray-to-binary path (gray_q[3] to code[1], six cells), with recovery +0.359 ns and removal +0.095 ns. Each of the two logic stages takes about 2.5 ns at the slow corner, so the mode needs one more register stage and four cycles of latency. The same ramps read a best-fit INL of 0.355 and 0.486 LSB and a full scale of 1.49 and 1.59 Vpp, against 0.274 and 0.183 LSB and 1.68 and 1.74 Vpp at 300 MS/s in the CI rehearsal. The INL has the 300 MS/s pattern (thresholds outward about a quarter of full scale from either end), now larger, as the latches decide 0.42 ns sooner after the sample. The smaller full scale means more gain at the decision, which points to memory of the previous sample in a shorter track. It has not been split into T/H and preamplifier parts; a clocked block run like the one above, at 2.5 ns, would do it. The latch outputs settle 0.35 and 0.31 ns before clk_dig rises, 0.05 and 0.09 ns later than the flow's input delay on t assumes, which leaves about +0.03 ns of setup from t at the slow corner.
 - **Charge tolerance set the time step.** A 30 ns converter run took 2658 time points with ngspice's default chgtol of 1e-14 C and 1401 with 1e-13 C, while trtol had no effect. The converter runs use chgtol = 1e-13, vntol = 10 uV and abstol = 100 pA, which moved 2 of 148 ramp codes by one code at tt.
 
 ## Array layout
