@@ -12,6 +12,10 @@ from murflash import spectrum
 BITS = 5
 CODES = 2 ** BITS
 LATENCY = 3                 # clk_dig cycles from sample to registered code
+# rst_n rises 2 ns into a converter deck, and the encoder's reset synchroniser
+# then holds its registers for two edges of clk_dig, so the first two samples
+# may read the reset code. A ramp holds its first level for 10 ns, over both.
+RESET_SAMPLES = 2
 FULL_SCALE_INPUT = 1.0 / 0.54  # differential Vpp at the pins: 1 Vpp at the array over the T/H gain with the array as its load
 
 
@@ -53,10 +57,10 @@ def codes_at(time, bits, instants, high):
     return words
 
 
-def sampled_codes(time, columns, clock_high, start=0.0):
-    """Input at each sampling edge of clk and the code that the encoder gives for it."""
+def sampled_codes(time, columns, clock_high, start=0.0, skip=0):
+    """Input at each sampling edge of clk after start, less the first skip, and the code that the encoder gives for it."""
     edges = crossings(time, columns["clk"], clock_high / 2, rising=False)
-    edges = edges[edges >= start]
+    edges = edges[edges >= start][skip:]
     if len(edges) < LATENCY + 2:
         raise MeasureError(f"only {len(edges)} sampling edges of clk after {start * 1e9:g} ns")
     period = float(np.median(np.diff(edges)))
@@ -65,6 +69,29 @@ def sampled_codes(time, columns, clock_high, start=0.0):
     read = edges[LATENCY:LATENCY + count] + period / 2
     bits = [columns[f"code{bit}"] for bit in range(BITS)]
     return inputs, codes_at(time, bits, read, float(np.median(columns["vddd_level"]))), read
+
+
+def decision_time(time, phi1e, clk_latch, level, start=0.0):
+    """Median time from each sampling edge (phi1e falling) to the next rise of clk_latch, when the latches decide."""
+    samples = crossings(time, phi1e, level, rising=False)
+    decisions = crossings(time, clk_latch, level, rising=True)
+    samples = samples[(samples >= start) & (samples < decisions.max(initial=-np.inf))]
+    if samples.size < 4:
+        raise MeasureError(f"only {samples.size} sampling edges followed by a decision")
+    return float(np.median(decisions[np.searchsorted(decisions, samples)] - samples))
+
+
+def line_margins(time, clock, lines, level, start=0.0):
+    """Shortest time from a transition of any line to the next rising clock edge, and from the edge before it."""
+    edges = crossings(time, clock, level, rising=True)
+    changes = np.concatenate([crossings(time, line, level, rising) for line in lines for rising in (True, False)])
+    changes = changes[changes >= start]
+    after = np.searchsorted(edges, changes)
+    inside = (after > 0) & (after < edges.size)
+    if not inside.any():
+        raise MeasureError("no line changes between two clock edges")
+    changes, after = changes[inside], after[inside]
+    return float(np.min(edges[after] - changes)), float(np.min(changes - edges[after - 1]))
 
 
 # CODE STATISTICS
@@ -208,6 +235,21 @@ def _folder():
 
 
 CODE_COLUMNS = ["clk", "vid", "vddd_level"] + [f"code{bit}" for bit in range(BITS)]
+LINE_COLUMNS = ["clk_dig", "phi1e", "clk_latch"] + [f"t{line}" for line in range(CODES - 1)]
+
+
+def line_figures(folder):
+    """Time the preamps settle before the decision, and the margins of t at the encoder's register edge."""
+    time, columns = read_table(folder / "lines.txt", LINE_COLUMNS)
+    vdda, vddd = float(np.max(columns["phi1e"])), float(np.max(columns["clk_dig"]))
+    edges = crossings(time, columns["clk_dig"], vddd / 2, rising=True)
+    if edges.size <= RESET_SAMPLES + LATENCY:
+        raise MeasureError(f"only {edges.size} rising edges of clk_dig")
+    start = edges[RESET_SAMPLES]
+    lines = [columns[f"t{line}"] for line in range(CODES - 1)]
+    setup, hold = line_margins(time, columns["clk_dig"], lines, vddd / 2, start)
+    return {"decision_ns": decision_time(time, columns["phi1e"], columns["clk_latch"], vdda / 2, start) * 1e9,
+            "t_setup_ns": setup * 1e9, "t_hold_ns": hold * 1e9}
 
 
 def ramp_figures(inputs, codes):
@@ -236,7 +278,7 @@ def sine_figures(record, cycles=59):
 
 def post_ramp(folder):
     time, columns = read_table(folder / "codes.txt", CODE_COLUMNS)
-    inputs, codes, _ = sampled_codes(time, columns, float(np.max(columns["clk"])), start=0.0)
+    inputs, codes, _ = sampled_codes(time, columns, float(np.max(columns["clk"])), skip=RESET_SAMPLES)
     return ramp_figures(inputs, codes)
 
 
