@@ -28,7 +28,10 @@ SHAPE_STEP = 10e-12         # grid on which the held waveform is read
 SHAPE_TOLERANCE = 1e-4      # of the held level
 
 # SETTLING RUN
-GROUP = 3                   # channels served by one held level, centred on its own threshold
+# One held level midway between two thresholds serves both. Checked once at tt against a level on each
+# threshold, it gave every channel's shift within 0.009 LSB; a level on one threshold serving its two neighbours
+# was off by up to 0.018 LSB.
+GROUP = 2
 
 # NOISE
 NOISE_CHANNEL = 16
@@ -282,12 +285,8 @@ def tha_figures(table):
 # SETTLING RUN
 
 def groups(count=CHANNELS, size=GROUP):
-    """(channel at whose threshold the level sits, channels it serves), channels counted from 0."""
-    found = []
-    for start in range(0, count, size):
-        members = list(range(start, min(start + size, count)))
-        found.append((members[len(members) // 2], members))
-    return found
+    """Channels (counted from 0) that share one held level."""
+    return [list(range(start, min(start + size, count))) for start in range(0, count, size)]
 
 
 def settling_source(levels, grid, shape):
@@ -690,8 +689,8 @@ class Bench:
         return tha_figures(read_columns(self.folder / "tha" / "tha.txt", 5))
 
     def settling(self, found, tha):
-        centres, members = zip(*groups())
-        levels = [float(found["thresholds"][centre]) for centre in centres]
+        members = groups()
+        levels = [float(np.mean(found["thresholds"][served])) for served in members]
         grid, shape = tha["shape"]
         deck = settling_deck(self.header, self.netlist, levels, grid, shape, tha["decision_s"])
         self.timed("settle", self.decks, {"settle": deck})

@@ -159,11 +159,10 @@ def test_hold_shape_keeps_the_corners():
 
 # SETTLING AND NOISE
 
-def test_groups_cover_every_channel_once_with_its_neighbours():
+def test_groups_cover_every_channel_once_with_a_neighbour():
     found = modelbench.groups()
-    served = [k for _, members in found for k in members]
-    assert sorted(served) == list(range(CHANNELS)) and len(found) == 11
-    assert all(abs(k - centre) <= 1 for centre, members in found for k in members)
+    assert [k for members in found for k in members] == list(range(CHANNELS))
+    assert len(found) == 16 and all(max(members) - min(members) <= 1 for members in found)
 
 
 def test_settling_shift_is_the_missing_output_over_the_gain():
@@ -172,19 +171,19 @@ def test_settling_shift_is_the_missing_output_over_the_gain():
     sweep_vid = np.linspace(-0.55, 0.55, 1101)
     sweep_outputs = 7.0 * (sweep_vid[:, None] - centres[None, :])
     found = modelbench.groups()
-    levels = [centres[centre] for centre, _ in found]
+    levels = [float(np.mean(centres[members])) for members in found]
     decision = 2e-9
     shortfall = 0.002 * np.arange(CHANNELS)            # V at the preamp2 output, short of DC at the decision
     time = np.arange(0, (len(levels) + 1) * PERIOD, 10e-12)
     vid = np.zeros(time.size)
     outputs = np.zeros((time.size, CHANNELS))
-    for number, (level, (_, members)) in enumerate(zip(levels, found), start=1):
+    for number, (level, members) in enumerate(zip(levels, found), start=1):
         window = (time >= number * PERIOD) & (time < (number + 1) * PERIOD)
         vid[window] = level
         for k in members:
             outputs[window, k] = 7.0 * (level - centres[k]) - shortfall[k]
     table = np.column_stack([time, vid, outputs])
-    shifts = modelbench.settling_shifts(table, levels, decision, [m for _, m in found], sweep_vid, sweep_outputs, gains)
+    shifts = modelbench.settling_shifts(table, levels, decision, found, sweep_vid, sweep_outputs, gains)
     assert np.allclose(shifts, shortfall / 7.0, atol=1e-9)
 
 
