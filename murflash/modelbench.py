@@ -20,8 +20,10 @@ TAPS, OUTPUTS = thresholds.TAPS, thresholds.OUTPUTS
 AMPLITUDE = 0.875           # differential peak at the pins, -0.5 dBFS at typical
 INPUT_CM = 0.9
 STEP_DELAY = 0.5e-9         # the input moves this long after a sampling edge, once the input switches are open
-DC_LEVELS = (-1.0, -1.0, 1.0, 1.0, -1 / 3, 1 / 3)   # of AMPLITUDE, samples 1 to 6; sample 1 is warm-up
-STEP_SAMPLE = 3             # first sample after the full-scale step
+THA_WARMUP = 3              # the held samples settle from the operating point within 0.03 mV by the fourth
+DC_LEVELS = (-1.0,) * (THA_WARMUP + 1) + (1.0, 1.0, -1 / 3, 1 / 3)   # of AMPLITUDE, from sample 1
+STEP_SAMPLE = THA_WARMUP + 2   # first sample after the full-scale step
+FIT_RESIDUAL = 0.25e-3      # V rms, largest departure of the settled DC levels from one odd cubic
 SINE_POINTS = 9
 SINE_CYCLES = 4             # 133.3 MHz: the harmonics 2 to 4 fold to bins 1, 3 and 2
 SHAPE_STEP = 10e-12         # grid on which the held waveform is read
@@ -42,8 +44,7 @@ PMOS_THRESHOLD = 0.45       # the StrongARM integrates until its outputs fall th
 # CLOCKED CHECK
 BINS = (0.05, 0.10, 0.15)   # LSB
 BEYOND = 0.2
-CLOCKED_WARMUP = 1          # samples at the first level before the record
-PASS_PARTS = 2
+CLOCKED_WARMUP = 2          # samples at the first level before the record
 
 
 class BenchError(Exception):
@@ -89,7 +90,7 @@ def read_columns(path, count):
 # T/H RUN
 
 def tha_plan():
-    """The DC input at the pins of samples 1 to 6 of the T/H run, and the number of the first sine sample."""
+    """The DC input at the pins of the first samples of the T/H run, and the number of the first sine sample."""
     dc = [AMPLITUDE * level for level in DC_LEVELS]
     return dc, len(dc) + 1
 
@@ -122,6 +123,9 @@ def tha_deck(header, netlist):
         # bypass and 0.24 % without, and c3 by 30 and 15 %. Without bypass at 100 ps both came within 0.02 % and
         # 7 % for the same time.
         ".options bypass=0",
+        # Without gmin stepping the operating point falls back to a transient one, from which the held samples
+        # start millivolts off and take several more samples to settle. Without bypass it finds the right bias.
+        ".options gminsteps=10",
         "Vdda vdda 0 {vdd}", "Vcm vcm 0 1.25", "Vrefh vrefh 0 1.5625", "Vrefl vrefl 0 0.9375", "Vpd pd 0 0",
         # clk falls at every multiple of the period, and each falling edge samples
         f"Vclk clksrc 0 PULSE(0 {{vdd}} {PERIOD / 2 - 25e-12:.6g} 50p 50p {PERIOD / 2 - 50e-12:.6g} {PERIOD:.6g})",
@@ -152,18 +156,13 @@ def tha_deck(header, netlist):
     return "\n".join(lines) + "\n"
 
 
-def crossings(time, signal, level, rising):
-    found = measure.crossings(time, signal, level, rising)
-    return np.asarray(found, float)
-
-
 def held_samples(time, clock, latch_clock, held, pins, supply):
     """Sampling edges (clk falling at the pins), decisions (clk_latch rising) and, for every edge that has a
     decision after it, the held difference at that decision and the input at the edge. Sample k is the k-th
     falling edge, k periods into the run."""
     half = float(np.median(supply)) / 2
-    edges = crossings(time, clock, half, rising=False)
-    decisions = crossings(time, latch_clock, half, rising=True)
+    edges = measure.crossings(time, clock, half, rising=False)
+    decisions = measure.crossings(time, latch_clock, half, rising=True)
     samples = []
     for number, edge in enumerate(edges, start=1):
         if abs(edge - number * PERIOD) > 0.3e-9:
@@ -194,7 +193,8 @@ def fresh_samples(held, mu):
 
 
 def dc_gain(inputs, fresh):
-    """Linear coefficient of fresh = offset + G u + b u^3 over the DC levels, and the cubic b / G."""
+    """Linear coefficient of fresh = offset + G u + b u^3 over the DC levels, and the cubic b / G. Levels that
+    miss one odd cubic by more than FIT_RESIDUAL show a run that has not settled from its operating point."""
     inputs, fresh = np.asarray(inputs, float), np.asarray(fresh, float)
     if inputs.size < 4 or np.unique(np.round(inputs, 6)).size < 3:
         raise BenchError("the T/H run needs at least three DC levels for its gain")
@@ -202,6 +202,10 @@ def dc_gain(inputs, fresh):
     (offset, gain, cubic), *_ = np.linalg.lstsq(basis, fresh, rcond=None)
     if not gain > 0:
         raise BenchError(f"the T/H gain is {gain:.4g}, not positive")
+    residual = float(np.sqrt(np.mean((fresh - basis @ [offset, gain, cubic]) ** 2)))
+    if residual > FIT_RESIDUAL:
+        raise BenchError(f"the DC levels of the T/H run miss one odd cubic by {residual * 1e3:.2f} mV rms, "
+                         "so the run has not settled")
     return float(gain), float(cubic / gain)
 
 
@@ -268,7 +272,7 @@ def tha_figures(table):
 
     mu = memory(values)
     fresh = fresh_samples(values[:last], mu)                    # samples 2 to last
-    gain, cubic_dc = dc_gain(dc[1:], fresh[:len(dc) - 1])
+    gain, cubic_dc = dc_gain(dc[THA_WARMUP:], fresh[THA_WARMUP - 1:len(dc) - 1])
     sine = fresh[first_sine - 2:]
     held_gain, c3 = sine_fit(sine, AMPLITUDE, SINE_CYCLES)
     frequency = SINE_CYCLES / SINE_POINTS / PERIOD
@@ -426,8 +430,8 @@ def latch_pair_noise(table, supply, kelvin):
     output node for the time T until the outputs have fallen by a PMOS threshold, so the input sees
     4kT gamma / (gm T) with gm averaged over T."""
     time, clock, outa, outb, gm = table.T
-    start = crossings(time, clock, supply / 2, rising=True)
-    end = crossings(time, (outa + outb) / 2, supply - PMOS_THRESHOLD, rising=False)
+    start = measure.crossings(time, clock, supply / 2, rising=True)
+    end = measure.crossings(time, (outa + outb) / 2, supply - PMOS_THRESHOLD, rising=False)
     if start.size != 1 or end.size < 1 or end[0] <= start[0]:
         raise BenchError("the latch did not integrate after its clock edge")
     window = (time >= start[0]) & (time <= end[0])
@@ -484,8 +488,8 @@ def register_reads(table):
     if lines.shape[1] != CHANNELS:
         raise BenchError(f"the thermometer table has {lines.shape[1]} lines, not {CHANNELS}")
     half = float(np.median(supply)) / 2
-    edges = crossings(time, clock, float(np.max(clock)) / 2, rising=False)
-    registers = crossings(time, register_clock, half, rising=True)
+    edges = measure.crossings(time, clock, float(np.max(clock)) / 2, rising=False)
+    registers = measure.crossings(time, register_clock, half, rising=True)
     reads = []
     for number, edge in enumerate(edges, start=1):
         if abs(edge - number * PERIOD) > 0.3e-9:
@@ -505,9 +509,10 @@ def expected_pattern(channel):
     return pattern
 
 
-def read_levels(reads, tests, marker):
+def read_levels(reads, tests, marker, marker_high):
     """Decision of each tested channel from the register reads of one run: the reads after the warm-up follow
-    the tests in order, then the marker sample, which must read all low."""
+    the tests in order, then the marker sample at the far end from the last level, which must read all high or
+    all low as marker_high says."""
     needed = CLOCKED_WARMUP + len(tests) + 1
     if len(reads) < needed:
         raise BenchError(f"the clocked run gave {len(reads)} register reads, not {needed}")
@@ -521,8 +526,9 @@ def read_levels(reads, tests, marker):
                              f"at channel {channel + 1}, so the reads are misaligned or a line is wrong")
         decisions.append(bool(bits[channel]))
     _, _, pins, bits = reads[CLOCKED_WARMUP + len(tests)]
-    if abs(pins - marker) > 1e-4 or np.any(bits):
-        raise BenchError("the marker sample after the last level does not read all low, so the reads are misaligned")
+    if abs(pins - marker) > 1e-4 or np.any(bits != marker_high):
+        raise BenchError("the marker sample after the last level does not read as it should, so the reads are "
+                         "misaligned")
     return decisions
 
 
@@ -554,37 +560,43 @@ def crossed(state, decision):
     return decision != (state == "lower")
 
 
-def split(tests, parts):
-    size = -(-len(tests) // parts)
-    return [tests[start:start + size] for start in range(0, len(tests), size)]
+def halves_from_middle(tests):
+    """The tests below and above mid-scale, each ordered from mid-scale outward, so that every run starts near
+    zero, where the held samples that are still settling from the operating point are least off."""
+    lower = sorted((test for test in tests if test[1] < 0), key=lambda test: -test[1])
+    upper = sorted((test for test in tests if test[1] >= 0), key=lambda test: test[1])
+    return [part for part in (lower, upper) if part]
 
 
 class ClockedCheck:
     def __init__(self, folder, header, netlist, predicted, lsb_pin):
         self.folder, self.header, self.netlist = folder, header, netlist
         self.predicted, self.lsb_pin = predicted, lsb_pin
-        self.marker = float(predicted[0] - 3 * lsb_pin)
+        self.markers = {True: float(predicted[-1] + 3 * lsb_pin), False: float(predicted[0] - 3 * lsb_pin)}
 
     def run(self, name, tests):
-        """Run the tests (channel, level) in up to two parts side by side and return their decisions."""
-        parts = split(tests, PASS_PARTS if len(tests) > 8 else 1)
-        decks = {}
+        """Run the tests (channel, level) as two runs side by side, below and above mid-scale, and return the
+        decision of each test and the register reads of the first run."""
+        parts = halves_from_middle(tests)
+        decks, ends = {}, {}
         for index, part in enumerate(parts, start=1):
-            text, count = levels_file([level for _, level in part] + [self.marker])
+            high = part[-1][1] < 0
+            text, count = levels_file([level for _, level in part] + [self.markers[high]])
             place = self.folder / f"{name}_{index}"
             place.mkdir(exist_ok=True)
             (place / "levels.spice").write_text(text)
-            decks[place.name] = halves.deck_text("clocked", self.header, self.netlist, 0, count)
+            decks[place.name], ends[place.name] = halves.deck_text("clocked", self.header, self.netlist, 0, count), high
         run_decks(self.folder, decks)
-        decisions, reads_of_parts = [], []
+        found, first_reads = {}, None
         for place, part in zip(decks, parts):
             reads = register_reads(read_columns(self.folder / place / "thermometer.txt", CHANNELS + 4))
-            decisions += read_levels(reads, part, self.marker)
-            reads_of_parts.append(reads)
-        return decisions, reads_of_parts
+            decisions = read_levels(reads, part, self.markers[ends[place]], ends[place])
+            found.update(zip(part, decisions))
+            first_reads = first_reads or (reads, part)
+        return found, first_reads
 
     def alignment(self, reads, tests, count=4):
-        """A few register reads of the first part with the level each should carry."""
+        """A few register reads of a run with the level each should carry."""
         rows = [(None, reads[0][2])] * CLOCKED_WARMUP + list(tests)
         lines = []
         for (channel, level), (edge, register, pins, bits) in list(zip(rows, reads))[:CLOCKED_WARMUP + count]:
@@ -597,10 +609,11 @@ class ClockedCheck:
         """Upper bin edge of the worst |model - clocked| in LSB, BEYOND where the span does not bracket it, and
         the number of levels after the first pass. Each later pass widens only the channels still open."""
         first = first_pass_tests(self.predicted, self.lsb_pin)
-        decisions, reads = self.run("clocked_first", first)
-        for line in self.alignment(reads[0], split(first, PASS_PARTS)[0]):
+        found, (reads, part) = self.run("clocked_first", first)
+        for line in self.alignment(reads, part):
             print(line, file=sys.stderr)
-        states = {channel: bracket(decisions[2 * channel], decisions[2 * channel + 1]) for channel in range(CHANNELS)}
+        states = {channel: bracket(found[first[2 * channel]], found[first[2 * channel + 1]])
+                  for channel in range(CHANNELS)}
         errors = {channel: BINS[0] for channel, state in states.items() if state == "inside"}
         open_channels = [channel for channel in range(CHANNELS) if channel not in errors]
 
@@ -609,11 +622,11 @@ class ClockedCheck:
             if not open_channels:
                 break
             tests = widening_tests(states, open_channels, self.predicted, self.lsb_pin, width)
-            decisions, _ = self.run(f"clocked_pass{index}", tests)
+            found, _ = self.run(f"clocked_pass{index}", tests)
             later += len(tests)
-            for (channel, _), decision in zip(tests, decisions):
-                if crossed(states[channel], decision):
-                    errors[channel] = width
+            for test in tests:
+                if crossed(states[test[0]], found[test]):
+                    errors[test[0]] = width
             open_channels = [channel for channel in open_channels if channel not in errors]
         for channel in open_channels:
             errors[channel] = BEYOND

@@ -103,9 +103,18 @@ def test_memory_gain_and_cubic_of_the_dc_levels():
     mu = modelbench.memory(held)
     # the settled sample after a step holds fresh / (1 - mu) exactly only after many samples
     assert mu == pytest.approx(MU, rel=0.02)
-    gain, cubic = modelbench.dc_gain(inputs[1:], modelbench.fresh_samples(held, MU))
+    start = modelbench.THA_WARMUP
+    gain, cubic = modelbench.dc_gain(inputs[start:], modelbench.fresh_samples(held, MU)[start - 1:])
     assert gain == pytest.approx(GAIN, rel=1e-9)
     assert cubic == pytest.approx(C3, rel=1e-6)
+
+
+def test_dc_levels_still_settling_fail():
+    inputs = modelbench.AMPLITUDE * np.array(modelbench.DC_LEVELS)
+    held = held_record(inputs, np.ones(inputs.size)) + 0.5e-3 * np.arange(inputs.size)   # drifts 0.5 mV a sample
+    fresh = modelbench.fresh_samples(held, MU)
+    with pytest.raises(modelbench.BenchError):
+        modelbench.dc_gain(inputs[modelbench.THA_WARMUP:], fresh[modelbench.THA_WARMUP - 1:])
 
 
 def test_sine_fit_gives_magnitude_and_cubic():
@@ -251,7 +260,7 @@ def test_register_reads_align_each_sample_with_its_levels():
     tests = modelbench.first_pass_tests(predicted, lsb)[:8]
     marker = predicted[0] - 3 * lsb
     reads = modelbench.register_reads(thermometer_table([level for _, level in tests] + [marker], clocked))
-    decisions = modelbench.read_levels(reads, tests, marker)
+    decisions = modelbench.read_levels(reads, tests, marker, False)
     assert decisions == [False, True] * 4
 
 
@@ -262,9 +271,9 @@ def test_misaligned_reads_fail():
     marker = predicted[0] - 3 * lsb
     reads = modelbench.register_reads(thermometer_table([level for _, level in tests] + [marker], predicted))
     with pytest.raises(modelbench.BenchError):
-        modelbench.read_levels(reads[1:], tests, marker)
+        modelbench.read_levels(reads[1:], tests, marker, False)
     with pytest.raises(modelbench.BenchError):
-        modelbench.read_levels([reads[0]] + reads, tests, marker)
+        modelbench.read_levels([reads[0]] + reads, tests, marker, False)
 
 
 def test_a_wrong_line_fails():
@@ -274,7 +283,28 @@ def test_a_wrong_line_fails():
     marker = predicted[0] - 3 * lsb
     table = thermometer_table([level for _, level in tests] + [marker], predicted, stray=4)
     with pytest.raises(modelbench.BenchError):
-        modelbench.read_levels(modelbench.register_reads(table), tests, marker)
+        modelbench.read_levels(modelbench.register_reads(table), tests, marker, False)
+
+
+def test_runs_start_at_mid_scale():
+    lsb = 0.058
+    predicted = (np.arange(CHANNELS) - 15.2) * lsb
+    lower, upper = modelbench.halves_from_middle(modelbench.first_pass_tests(predicted, lsb))
+    assert len(lower) + len(upper) == 2 * CHANNELS
+    assert [level for _, level in lower] == sorted((level for _, level in lower), reverse=True)
+    assert [level for _, level in upper] == sorted(level for _, level in upper)
+    assert lower[0][1] < 0 <= upper[0][1] and abs(lower[0][1]) < lsb and upper[0][1] < lsb
+
+
+def test_marker_at_the_top_after_a_run_that_ends_at_the_bottom():
+    lsb = 0.058
+    predicted = (np.arange(CHANNELS) - 15) * lsb
+    tests = list(reversed(modelbench.first_pass_tests(predicted, lsb)[:6]))
+    marker = predicted[-1] + 3 * lsb
+    reads = modelbench.register_reads(thermometer_table([level for _, level in tests] + [marker], predicted + 0.01 * lsb))
+    assert modelbench.read_levels(reads, tests, marker, True) == [True, False] * 3
+    with pytest.raises(modelbench.BenchError):
+        modelbench.read_levels(reads, tests, marker, False)
 
 
 @pytest.mark.parametrize("below, above, state", [(False, True, "inside"), (True, True, "lower"), (False, False, "higher")])
