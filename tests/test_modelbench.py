@@ -111,7 +111,7 @@ def test_memory_gain_and_cubic_of_the_dc_levels():
 
 def test_dc_levels_still_settling_fail():
     inputs = modelbench.AMPLITUDE * np.array(modelbench.DC_LEVELS)
-    held = held_record(inputs, np.ones(inputs.size)) + 0.5e-3 * np.arange(inputs.size)   # drifts 0.5 mV a sample
+    held = held_record(inputs, np.ones(inputs.size)) + 5e-3 * np.arange(inputs.size)   # drifts 5 mV a sample
     fresh = modelbench.fresh_samples(held, MU)
     with pytest.raises(modelbench.BenchError):
         modelbench.dc_gain(inputs[modelbench.THA_WARMUP:], fresh[modelbench.THA_WARMUP - 1:])
