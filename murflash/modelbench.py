@@ -1,3 +1,4 @@
+from concurrent.futures import ThreadPoolExecutor
 import json
 import math
 import os
@@ -689,6 +690,9 @@ class Bench:
             raise BenchError(f"{error.args[0]} is not set") from None
         self.seed = sample_seed(environment.get("SIGNOFF_SEED"))
         self.cpu = {}
+        # Independent decks run side by side only where half the cores are idle, as in the rerun of a planted
+        # fault, so that a full run never holds more ngspice processes than it has jobs. The figures are the same.
+        self.side_by_side = os.getloadavg()[0] < (os.cpu_count() or 1) / 2
 
     def timed(self, name, action, *arguments):
         start = cpu_seconds()
@@ -700,23 +704,44 @@ class Bench:
         return run_decks(self.folder, decks)
 
     def tha(self):
-        self.timed("tha", self.decks, {"tha": tha_deck(self.header, self.netlist)})
+        self.decks({"tha": tha_deck(self.header, self.netlist)})
         return tha_figures(read_columns(self.folder / "tha" / "tha.txt", 5))
 
-    def settling(self, found, tha):
+    def first_stage(self):
+        """The threshold search and the T/H run, which needs nothing from the search."""
+        if not self.side_by_side:
+            found = self.timed("thresholds", thresholds.search, self.folder, self.header, self.netlist)
+            return found, self.timed("tha", self.tha)
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            started = cpu_seconds()
+            tha = pool.submit(self.tha)
+            found = thresholds.search(self.folder, self.header, self.netlist)
+            tha = tha.result()
+            self.cpu["thresholds and tha"] = cpu_seconds() - started
+        return found, tha
+
+    def second_stage(self, found, tha):
+        """Settling, noise and latch noise decks, all of which need both results of the first stage."""
         members = groups()
         levels = [float(np.mean(found["thresholds"][served])) for served in members]
         grid, shape = tha["shape"]
-        deck = settling_deck(self.header, self.netlist, levels, grid, shape, tha["decision_s"])
-        self.timed("settle", self.decks, {"settle": deck})
-        table = read_columns(self.folder / "settle" / "settle.txt", CHANNELS + 1)
-        return settling_shifts(table, levels, tha["decision_s"], members, found["vid"], found["differences"],
-                               found["gains"])
-
-    def noise(self, found):
         channel = NOISE_CHANNEL - 1
-        deck = noise_deck(self.header, self.netlist, float(found["thresholds"][channel]))
-        self.timed("noise", self.decks, {"noise": deck})
+        decks = {
+            "settle": settling_deck(self.header, self.netlist, levels, grid, shape, tha["decision_s"]),
+            "noise": noise_deck(self.header, self.netlist, float(found["thresholds"][channel])),
+            "latch_noise": latch_noise_deck(self.header, self.netlist, float(found["common_mode"][channel])),
+        }
+        if self.side_by_side:
+            logs = self.timed("settle and noise", self.decks, decks)
+        else:
+            logs = {name: self.timed(name, self.decks, {name: text})[name] for name, text in decks.items()}
+        table = read_columns(self.folder / "settle" / "settle.txt", CHANNELS + 1)
+        settling = settling_shifts(table, levels, tha["decision_s"], members, found["vid"], found["differences"],
+                                   found["gains"])
+        return settling, self.noise(found, logs["latch_noise"])
+
+    def noise(self, found, log):
+        channel = NOISE_CHANNEL - 1
         place = self.folder / "noise"
         summary = place / "summary.txt"
         if not summary.is_file():
@@ -725,8 +750,6 @@ class Bench:
         spectra = read_columns(place / "spectrum.txt", 2)
         bandwidth = noise_bandwidth(spectra[:, 0], spectra[:, 1], spectra[:, 2])
 
-        deck = latch_noise_deck(self.header, self.netlist, float(found["common_mode"][channel]))
-        log = self.timed("latch_noise", self.decks, {"latch_noise": deck})["latch_noise"]
         kelvin = self.temperature + 273.15
         table = read_columns(self.folder / "latch_noise" / "pair.txt", 4)
         latch, integration = latch_pair_noise(table, self.supply, kelvin)
@@ -740,11 +763,10 @@ class Bench:
                                     "chain": chain, "ladder_output": ladder_output}
 
     def run(self):
-        found = self.timed("thresholds", thresholds.search, self.folder, self.header, self.netlist)
+        started = cpu_seconds()
+        found, tha = self.first_stage()
         dnl, inl = measure.endpoint_linearity(found["thresholds"])
-        tha = self.tha()
-        settling = self.settling(found, tha)
-        comparator, ladder, extra = self.noise(found)
+        settling, (comparator, ladder, extra) = self.second_stage(found, tha)
 
         blocks = blocks_of(self.corner, self.seed, self.temperature, found, settling, tha, comparator, ladder)
         (self.folder / "blocks.json").write_text(json.dumps(blocks, indent=1) + "\n")
@@ -773,7 +795,7 @@ class Bench:
             figures["threshold_error_lsb"], figures["clocked_later_levels"] = self.timed("clocked", check.check)
         for name, seconds in self.cpu.items():
             print(f"model: {name} {seconds:.1f} CPU-s", file=sys.stderr)
-        figures["cpu_minutes"] = sum(self.cpu.values()) / 60
+        figures["cpu_minutes"] = (cpu_seconds() - started) / 60
         return figures
 
 

@@ -69,6 +69,10 @@ Each entry is a failure met while building the first converter, with its cause a
 - **Record window ignored by the halves.** The first split put each half's window parameters ahead of the deck's own defaults, but ngspice keeps the last value of a parameter, so both halves of the sine ran the whole record and the coherence check found a repeated half. The deck's own supply line would have overridden the corner's in the same way. The corner's parameters and the window now follow the deck's lines, as signoff places them for a plain deck, and the ramp must start each half where the one before ended.
 - **400 MS/s mode fails on the encoder.** Ramps at 2.5 ns outside CI (make ramp400, extracted array) read no missing code at ss_cold and ss_hot, but the encoder netlist placed for 3.33 ns misses 2.5 ns by 0.373 ns at ss_n40C_1v60 on the bubble vote and Gray logic (five cells from t_q to gray_q), and its reset recovery by 0.072 ns behind a 1.07 ns delay cell that the flow adds for removal at the fast corner. A flow placed and routed at 2.5 ns (a copy of the configuration with the SDC period and ABC_CLOCK_PERIOD_IN_PS changed, run by hand) still missed by 0.221 ns, then on the Gray-to-binary path (gray_q[3] to code[1], six cells), with recovery +0.359 ns and removal +0.095 ns. Each of the two logic stages takes about 2.5 ns at the slow corner, so the mode needs one more register stage and four cycles of latency. The same ramps read a best-fit INL of 0.355 and 0.486 LSB and a full scale of 1.49 and 1.59 Vpp, against 0.274 and 0.183 LSB and 1.68 and 1.74 Vpp at 300 MS/s in the CI rehearsal. The INL has the 300 MS/s pattern (thresholds outward about a quarter of full scale from either end), now larger, as the latches decide 0.42 ns sooner after the sample. The smaller full scale means more gain at the decision, which points to memory of the previous sample in a shorter track. It has not been split into T/H and preamplifier parts; a clocked block run like the one above, at 2.5 ns, would do it. The latch outputs settle 0.35 and 0.31 ns before clk_dig rises, 0.05 and 0.09 ns later than the flow's input delay on t assumes, which leaves about +0.03 ns of setup from t at the slow corner.
 - **Charge tolerance set the time step.** A 30 ns converter run took 2658 time points with ngspice's default chgtol of 1e-14 C and 1401 with 1e-13 C, while trtol had no effect. The converter runs use chgtol = 1e-13, vntol = 10 uV and abstol = 100 pA, which moved 2 of 148 ramp codes by one code at tt.
+- **Model thresholds inside the converter's.** The model bench's first clocked check at tt put 23 of 31 channels in the 0.10 LSB bin and one in the 0.15 bin, with the model's thresholds 0.05 to 0.10 LSB inside the converter's for every channel more than 3 LSB from mid-scale. Mapping the thresholds to the pins through the T/H's DC cubic rather than the sine's c3, and starting each clocked run at mid-scale where the held samples settle from the operating point soonest, brought every channel to 0.10 LSB or less (0.10 LSB in the CI rehearsal of 2f26499). A converter run at tt shows the second-preamplifier outputs at the decision matching the settling run about 80 ps earlier, and the held step overshooting twice as much as in the T/H run, which the settling run, with no latch load or reset kickback, does not see; 31 latches in the settling run moved the shifts by only 0.005 to 0.015 LSB, so they were left out.
+- **Shared settling levels too coarse.** One held level on a threshold serving it and its two neighbours gave shifts up to 0.018 LSB off those measured on each channel's own threshold at tt. A level midway between each pair of thresholds stays within 0.009 LSB, with 16 levels instead of 31.
+- **Device bypass in the model's T/H run.** Against a run at reltol 1e-4, bypass moved the T/H gain by 0.05 % and its cubic term by 30 %, and without gmin stepping the T/H samples started 3 mV off and took several samples to settle at ss_cold. The T/H and settling decks run without bypass and with gmin stepping.
+- **Power testbench ran its transient twice.** With .meas cards beside a control block, ngspice in batch mode ran the analysis once for the cards and once for the control block's run, so the power testbench took twice its time, and with device bypass the two runs differed by 0.01 % and the post refused the figures. The measures now sit in the control block after its one run. A power run at tt then took 2.9 minutes with a light load on the machine, against 17.4 minutes under the full load of the previous CI rehearsal, and still read 22.96 mW.
 - **Device bypass found a false operating point.** With ngspice's device bypass and the KLU solver a 30 ns converter run took 75 CPU-seconds against 228 and gave the same time points, but gmin stepping then ended at a bias point with nbias at 0.70 V instead of 0.82 V, and a ramp read code 0 for three samples while the bias crept back. Gmin stepping is now left out (gminsteps = 0), so source stepping or the transient operating point finds the right point, and a 40-sample ramp at tt gives the same codes as without bypass.
 
 ## Array layout
