@@ -31,6 +31,8 @@ Vinn inn 0 PWL(0 {0.9-low/2} {start} {0.9-low/2} {start+count*period} {0.9-high/
 Rinp inp vinp 50
 Rinn inn vinn 50
 
+* Device bypass moved the best-fit INL of this ramp at ss_hot from 0.18 to 0.36 LSB, so it is off here
+.options bypass=0
 .tran 100p {stop}
 
 .control

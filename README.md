@@ -2,6 +2,8 @@
 
 murflash is a 5-bit, 300 MS/s flash ADC hard macro on SKY130 for the receive path of an optical-link chip. It digitises the equalised PAM4 eye for the DSP's adaptation loops. A bottom-plate track-and-hold feeds an array of four-input preamplifiers whose outputs are joined by a resistive averaging network, a second preamplifier per code, a StrongARM latch with an output latch per code, and a registered thermometer-to-Gray-to-binary encoder in SystemVerilog.
 
+The datasheet, doc/datasheet.md, gives the pins, the operating conditions, every row with its worst figure, the power by block and the figure of merit, all generated from the last full sign-off run.
+
 ```
  vinp,vinn -->[ T/H ]--vhp,vhn (crossed)--> [ array: 31 + 2x4 averaging units, drawn ] --> [ preamp2 x31 ] --> [ StrongARM + SR x31 ] --LS--> t[30:0] --> [ encoder ] --> code[4:0]
  vcm ---------^                                ^ 78 taps                                                   ^ clk_latch                          ^ clk_dig
@@ -10,9 +12,71 @@ murflash is a 5-bit, 300 MS/s flash ADC hard macro on SKY130 for the receive pat
  pd --LS--> [ beta-multiplier bias, start-up, boost ] --> nbias to every tail; latch_reset holds every output latch reset in power-down and until the tails are up
 ```
 
+## Results
+
+Figures from `signoff run signoff/murflash.toml` through `.ci/run` on a clean clone of commit 2f26499 with ../shared beside it (the CI rehearsal), except where the run column says otherwise. That run ended SIGNOFF FAIL on one design row, ramp_inl_fit at ss_hot (below). Every bench that holds the averaging array simulates its capacitance extraction from the drawn layout, with joined fingers, and the other blocks are schematics with junction areas and estimated wire loads. Mismatch rows hold six fixed-seed samples at each of the four locked corners (tt, ss_cold, ss_hot, ff_hot).
+
+| row | limit | worst figure | where | source | run |
+|---|---|---|---|---|---|
+| ramp_codes_typical (missing codes) | 0 | 0 (code error 1) | tt | extracted array, encoder in d_cosim | CI |
+| sine_codes_typical (missing codes) | 0 | 0 (128 samples, 59 cycles, at least 2 hits a code) | tt | extracted array, encoder in d_cosim | CI |
+| no_missing_code | 0 at every corner | 0 at every corner, at least 3 hits a code | all four | extracted array | CI |
+| dnl | 0.5 LSB | 0.28 LSB | ss_cold sample 1 | extracted array, DC sweep and latch bisection | CI |
+| inl | 0.6 LSB | 0.46 LSB | ff_hot sample 1 | extracted array | CI |
+| sndr | 27 dB min | 29.72 dB (29.72 to 30.66 over the 24 samples) | ss_hot sample 1 | model, parameters from same-corner block runs of each sample, comparator noise an estimate | CI |
+| model_thresholds | 0.15 LSB | 0.10 LSB (bins of 0.05 LSB) | tt | model against the clocked converter, extracted array | CI |
+| psr | 40 dB min | 49.8 dB | ss_cold sample 2 | extracted array, AC | CI |
+| wakeup | 100 ns | 43.3 ns | ss_hot | extracted array | CI |
+| powerdown_current | 10 uA | 6.59 uA | ff_hot | extracted array, encoder cells | CI |
+| power | 40 mW | 23.0 mW (VDDA 20.7, VDDD 1.29, references 1.00) | tt | extracted array, encoder cells | CI |
+| bias_startup_release | 100 ns | 43.3 ns | ss_cold | schematic | CI |
+| bias_startup_ramp | 0.99 min | 1.000 | every corner | schematic | CI |
+| encoder_bench (failures) | 0 | 0 | | RTL with reset synchroniser, Verilator | CI |
+| encoder_reset (unknown bits) | 0 | 0 | | RTL with reset synchroniser, Icarus | CI |
+| encoder_setup_slack | 0 ns min | +0.457 ns | ss_n40C_1v60, 5 % derate | routed netlist | CI |
+| encoder_hold_slack | 0 ns min | +0.161 ns | ff_n40C_1v95, 5 % derate | routed netlist | CI |
+| encoder_route (violations) | 0 | 0 | | routed netlist | CI |
+| sndr_stretch (stretch) | 29 dB min | 29.72 dB | ss_hot sample 1 | model | CI |
+| no_missing_code_400 (stretch) | 0 | 0 in simulation, but the encoder misses 2.5 ns by 0.373 ns at ss_n40C_1v60, so the mode fails | ss_cold, ss_hot | extracted array, encoder in d_cosim, routed encoder netlist | make ramp400, outside CI |
+
+The design's own rows, held at every corner:
+
+| row | limit | worst figure | where |
+|---|---|---|---|
+| ramp_code_error | 1 code | 1 | every corner |
+| ramp_inl_fit (best-fit INL at the pins) | 0.3 LSB | 0.364 LSB, missed (tt 0.150, ss_cold 0.292, ff_hot 0.201), each threshold read to within 0.12 LSB | ss_hot |
+| wakeup_final_code | 1 code | 0 | every corner |
+| wakeup_stray_codes | 0 codes | 0 | every corner |
+| tha_common_mode | 30 mV | 16.4 mV | ss_cold |
+| tha_hd3 | -40 dBc | -45.1 dBc | ss_cold, 136 MHz through 50 ohm |
+| tha_step_settling | 0.1 LSB | 0.079 LSB | ss_hot |
+| tha_device_voltage | 1.98 V | 2.003 V, missed, out of reach after four recorded attempts | ff_hot |
+| clock_sampling_order (gb before ck and ckb) | 0 ps min | 45 ps | ff_hot |
+| clock_hold_close (g2n after gb) | 0 ps min | 94 ps | ff_hot |
+| clock_hold_release (g2n after gb and ck) | 100 to 500 ps | 181 to 298 ps | ff_hot, ss_cold |
+| lshift_delay_apart | 400 ps | 208 ps | ss_hot |
+| bias_tail_current_* (six samples, each corner's own window) | within 10 % | 84.7 to 88.7 uA at tt, 60.4 to 63.8 at ss_cold, 78.0 to 81.4 at ss_hot, 121.7 to 127.1 at ff_hot | each corner |
+| latch_decisions | 0 | 0 | every corner |
+
+ramp_inl_fit missed at ss_hot in that rehearsal because every deck then ran with ngspice's device bypass, which moved the last threshold of the ss_hot ramp. The same ramp without bypass, run outside CI after the rehearsal (`signoff sim signoff/murflash.toml ramp --corner ss_hot`, extracted array), read 0.183 LSB, as in the rehearsal before, so the ramp decks now turn bypass off. `.ci/run` was not repeated after that change, so the ramp figures of the other corners above are still those read with bypass.
+
+The SNDR comes from the error and noise model (murflash/model.py), which the model testbench (murflash/modelbench.py) runs once for every sample and corner. Each run simulates its own seed's DC thresholds (array and second-preamplifier sweep, latch bisection), a short T/H run with the array as its load, the settling of the array and second preamplifiers at the latch decision and .noise of one channel, and the model quantises a coherent 4096-point sine at 139.97 MHz, 0.5 dB below the corner's own full scale, with 1 ps rms jitter. The threshold errors of each sample (mismatch and settling) set most of the loss. At ss_hot sample 1, the worst run, a quantiser with the same end thresholds reads 31.27 dB, its own thresholds alone 29.90 dB, the T/H's gain and distortion alone 31.15 dB, and jitter, the comparator noise (0.43 to 0.52 mV rms at the array over the runs, an estimate from .noise) and the 4kTR ladder noise (under 0.08 mV) each cost under 0.02 dB (`python3 -m murflash.model blocks.json` on that run's block results). At tt without mismatch the testbench checks the model's thresholds against the clocked converter on transistors at 300 MS/s, one input level at a time, and every channel agrees within 0.10 LSB.
+
+The output latches are held reset by the bias's latch_reset line in power-down and until a replica tail unit on nbias carries about 70 % of its final current, so every code reads the power-down code 0 until the first right code. The encoder's reset is asserted at once and released through two flops on clk_dig, so rst_n needs no timing from the chip.
+
+The converter's own full scale, from the end thresholds of the CI ramps (`ramp.full_scale_vpp`), is 1.83 Vpp at tt, 1.68 Vpp at ss_cold, 1.72 Vpp at ss_hot and 1.98 Vpp at ff_hot. The ramp spans 2.10 V in 156 samples (the first two of each half hold the reset code and are left out), which gives 3.9 samples a code at ss_cold and more elsewhere, so each threshold is read to within 0.12 to 0.13 LSB. The sine peaks at 1.0 V, slightly above full scale at tt, so that every code is reached.
+
+`make plots` draws the plots below, and the datasheet's, from the last full run. Each title names the corner and sample that it shows.
+
+![Ramp at typical](doc/ramp_tt.png)
+![DNL and INL of the worst mismatch sample](doc/linearity_worst.png)
+![Model spectrum at the worst corner and sample](doc/model_spectrum.png)
+
+## Design
+
 Every analog block is a hand-written SPICE subcircuit in cells/, and cells/adc.spice joins them into `adc_analog`. The averaging array is also drawn, by a Magic script from the kit's device generators (layout/array.tcl), and every testbench that holds the array simulates its capacitance extraction, with the parallel fingers that Magic writes one by one joined into one device each (scripts/merge_fingers.py). Testbenches place the encoder beside it, either as its Verilator model through ngspice's d_cosim or as its Yosys netlist on the kit's sky130_fd_sc_hd cells where supply current counts.
 
-## Sign-off
+### Sign-off
 
 The project is judged by `signoff`, the sign-off command installed on the design machines (`signoff help`). It is a tool this project needs but does not contain. `signoff run signoff/murflash.toml` runs every bench at every corner of the locked limits and prints a verdict on its last line, and `signoff run signoff/array.toml` holds the drawn array to DRC, LVS and a row of its own. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means every miss is on the open list, signoff/pending, which CI prints. Magic, netgen and KLayout must be on the path besides ngspice, Yosys, Verilator and Icarus.
 
@@ -33,60 +97,6 @@ make slack-report  # encoder flow, then its slack at 3.33 and 2.5 ns into doc/en
 make ramp400     # ramps at 400 MS/s at ss_cold and ss_hot, into doc/ramp400.md
 ```
 
-## Results
-
-Figures from `signoff run signoff/murflash.toml` through `.ci/run` on a clean clone of commit d52b307 (the CI rehearsal), which ended SIGNOFF OPEN, except where the run column says otherwise. Every bench that holds the averaging array simulates its capacitance extraction from the drawn layout, with joined fingers. The other blocks are schematics with junction areas and estimated wire loads. Mismatch rows hold six fixed-seed samples at each of the four locked corners (tt, ss_cold, ss_hot, ff_hot). The bias gained devices in this version, which moves every later mismatch draw of a seed, so DNL, INL and PSR moved from earlier runs.
-
-| row | limit | worst figure | where | source | run |
-|---|---|---|---|---|---|
-| ramp_codes_typical (missing codes) | 0 | 0 (code error 1, a quarter of full scale gives code 23) | tt | extracted array, encoder in d_cosim | CI |
-| sine_codes_typical (missing codes) | 0 | 0 (128 samples, 59 cycles, at least 2 hits a code) | tt | extracted array, encoder in d_cosim | CI |
-| no_missing_code | 0 at every corner | 0 at every corner, at least 3 hits a code | all four | extracted array | CI |
-| dnl | 0.5 LSB | 0.29 LSB | ss_cold sample 1 | extracted array, DC sweep and latch bisection | CI |
-| inl | 0.6 LSB | 0.46 LSB | ff_hot sample 1 | extracted array | CI |
-| psr | 40 dB min | 57.7 dB | ss_cold sample 1 | extracted array, AC | CI |
-| wakeup | 100 ns | 43.3 ns | ss_hot | extracted array | CI |
-| powerdown_current | 10 uA | 7.40 uA (VDDA 7.28, VDDD 0.11) | ff_hot | extracted array, encoder cells | CI |
-| power | 40 mW | 23.0 mW (VDDA 20.7, VDDD 1.28, references 1.00) | tt | extracted array, encoder cells | CI |
-| bias_startup_release | 100 ns | 43.3 ns | ss_cold | schematic | CI |
-| bias_startup_ramp | 0.99 min | 1.000 | every corner | schematic | CI |
-| encoder_bench (failures) | 0 | 0 | | RTL with reset synchroniser, Verilator | signoff sim |
-| encoder_reset (unknown bits) | 0 | 0 | | RTL with reset synchroniser, Icarus | signoff sim |
-| encoder_setup_slack | 0 ns min | +0.457 ns | ss_n40C_1v60, 5 % derate | routed netlist | signoff sim |
-| encoder_hold_slack | 0 ns min | +0.161 ns | ff_n40C_1v95, 5 % derate | routed netlist | signoff sim |
-| encoder_route (violations) | 0 | 0 | | routed netlist | signoff sim |
-| sndr, model_thresholds | 27 dB min, 0.15 LSB | not built | | model | open (signoff/pending) |
-| no_missing_code_400 (stretch) | 0 | 0 in simulation, but the encoder misses 2.5 ns by 0.373 ns at ss_n40C_1v60, so the mode fails | ss_cold, ss_hot | extracted array, encoder in d_cosim, routed encoder netlist | make ramp400, open (signoff/pending) |
-| sndr_stretch (stretch) | 29 dB min | not built | | model | stretch, not measured |
-
-The design's own rows, held at every corner:
-
-| row | limit | worst figure | where |
-|---|---|---|---|
-| ramp_code_error | 1 code | 1 | every corner |
-| ramp_inl_fit (best-fit INL at the pins) | 0.3 LSB | 0.274 LSB (tt 0.156, ss_hot 0.183, ff_hot 0.191), each threshold read to within 0.12 LSB | ss_cold |
-| wakeup_final_code | 1 code | 0 | every corner |
-| wakeup_stray_codes | 0 codes | 0 | every corner |
-| tha_common_mode | 30 mV | 16.5 mV | ss_cold |
-| tha_hd3 | -40 dBc | -45.1 dBc | ss_cold, 136 MHz through 50 ohm |
-| tha_step_settling | 0.1 LSB | 0.077 LSB | ss_hot |
-| tha_device_voltage | 1.98 V | 2.003 V, missed, out of reach after four recorded attempts | ff_hot |
-| clock_sampling_order (gb before ck and ckb) | 0 ps min | 45 ps | ff_hot |
-| clock_hold_close (g2n after gb) | 0 ps min | 94 ps | ff_hot |
-| clock_hold_release (g2n after gb and ck) | 100 to 500 ps | 181 to 297 ps | ff_hot, ss_cold |
-| lshift_delay_apart | 400 ps | 208 ps | ss_hot |
-| bias_tail_current_* (six samples, each corner's own window) | within 10 % | 84.6 to 88.7 uA at tt, 60.4 to 63.8 at ss_cold, 78.0 to 81.4 at ss_hot, 121.8 to 127.1 at ff_hot | each corner |
-| latch_decisions | 0 | 0 | every corner |
-
-The output latches are held reset by the bias's latch_reset line in power-down and until a replica tail unit on nbias carries about 70 % of its final current. In the CI wake-up records latch_reset falls 20.1 ns (ff_hot) to 32.5 ns (ss_hot) after pd, and every code reads the power-down code 0 until the first right code (19 for a 0.2 V input).
-
-The converter's own full scale, from the end thresholds of the CI ramps (`ramp.full_scale_vpp`), is 1.83 Vpp at tt, 1.68 Vpp at ss_cold, 1.74 Vpp at ss_hot and 1.98 Vpp at ff_hot. The ramp spans 2.10 V in 156 samples, which gives 3.9 samples a code at ss_cold and more elsewhere, so each threshold is read to within 0.12 to 0.13 LSB. The sine peaks at 1.0 V, slightly above full scale at tt, so that every code is reached. Its SNDR from the codes is 27.1 dB, a transistor figure that includes the clipping. The specification's SNDR comes from the model.
-
-`make plots` draws the plots below, and the datasheet's, from the last full run. Each title names the corner and sample that it shows.
-
-![Ramp at typical](doc/ramp_tt.png)
-![DNL and INL of the worst mismatch sample](doc/linearity_worst.png)
-
 ## Runs outside CI
 
 - Supplies apart (doc/supplies_apart.md, `make supplies`, extracted array): with VDDA and VDDD at 1.62 and 1.98 V both ways, at ff_hot and ss_cold, every wake-up holds the power-down code 0 until the code is right (no stray code), wakes within 26.7 to 40.0 ns to code 19 for a 0.2 V input, and the power-down current stays at 3.46 uA (VDDA 1.62 V, VDDD 1.98 V) and 7.35 uA (1.98 V, 1.62 V) at ff_hot.
@@ -102,32 +112,33 @@ The 39 units sit in one row at an 11 um pitch, 436 x 41 um with the guard ring. 
 
 ## Testbenches
 
-Each ngspice run is one thread. The minutes below are those of the CI rehearsal of d52b307 on this machine, taken from the first and last file that signoff wrote in each run's folder (`python3 scripts/bench_minutes.py build/signoff/murflash`), so they are wall minutes under load. The ramp and the sine each run as two halves side by side (murflash/halves.py), so for their first 40 minutes up to 13 ngspice runs share the 8 cores, and the wall minutes of every run that overlaps them overstate its CPU time by up to 1.6 times. The ramp and sine commands print the CPU time of both halves (`cpu_minutes`), which the last column gives for them.
+Each ngspice run is one thread. Every simulation runs with device bypass and the KLU solver and without gmin stepping (signoff/murflash.toml), which ran a 30 ns converter transient three times faster with the same time points and codes. The ramp decks and the model's T/H and settling decks turn bypass off, because it moved the ramp's last threshold at ss_hot and the T/H's fitted terms, and the model's .noise deck uses the sparse solver, which .noise needs. The minutes below are those of the CI rehearsal of 2f26499 on this machine, taken from the first and last file that signoff wrote in each run's folder (`python3 scripts/bench_minutes.py build/signoff/murflash`), so they are wall minutes under load. The ramp, the sine and the model's clocked check run as two halves side by side, so up to 14 ngspice runs share the 8 cores for the first 25 minutes. The ramp, sine and model commands print the CPU time of their ngspice runs (`cpu_minutes`), which the last column gives for them.
 
 | testbench | rows | runs | wall minutes a run | CPU minutes |
 |---|---|---|---|---|
-| ramp | ramp_codes_typical, no_missing_code, ramp_code_error, ramp_inl_fit | 4 corners x 2 halves | 39.2 to 42.2 | 201 (47.4 to 51.6 a corner) |
-| sine | sine_codes_typical | tt, 2 halves | 37.1 to 37.3 | 45 |
-| thresholds | dnl, inl | 4 corners x 6 samples | 1.6 to 2.6 | 49 or less |
-| wakeup | wakeup, wakeup_final_code, wakeup_stray_codes | 4 corners | 10.6 to 11.7 | 45 or less |
-| tha | tha_common_mode, tha_hd3, tha_step_settling, tha_device_voltage | 4 corners | 4.3 to 5.3 | 19 |
-| power | power | tt | 17.4 | 17 |
-| powerdown | powerdown_current | ff_hot | 5.6 | 6 |
-| psr | psr | 4 corners x 6 samples | 0.1 to 0.8 | 5 |
-| flow | encoder_setup_slack, encoder_hold_slack, encoder_route | once | 3.6 | 4 |
-| bias | bias_startup_release, bias_startup_ramp, bias_tail_current_* | 4 corners x 7 runs | under 0.1 | 1 |
+| ramp | ramp_codes_typical, no_missing_code, ramp_code_error, ramp_inl_fit | 4 corners x 2 halves | 24.8 to 28.0 | 110 (25.7 to 28.0 a corner) |
+| model | sndr, sndr_stretch, model_thresholds | 4 corners x 6 samples, and tt without mismatch | 1.7 to 12.0 (12.0 with the clocked check) | 55 (1.3 to 1.8 a sample, 18.1 for the run with the clocked check) |
+| sine | sine_codes_typical | tt, 2 halves | 24.7 to 25.4 | 25 |
+| thresholds | dnl, inl | 4 corners x 6 samples | 1.0 to 1.6 | 30 or less |
+| wakeup | wakeup, wakeup_final_code, wakeup_stray_codes | 4 corners | 5.0 to 5.3 | 21 or less |
+| tha | tha_common_mode, tha_hd3, tha_step_settling, tha_device_voltage | 4 corners | 3.1 to 3.9 | 14 or less |
+| psr | psr | 4 corners x 6 samples | 0.1 to 0.8 | 11 or less |
+| power | power | tt | 5.1 | 5 or less |
+| flow | encoder_setup_slack, encoder_hold_slack, encoder_route | once | 4.1 | 4 |
+| powerdown | powerdown_current | ff_hot | 2.3 | 2 or less |
+| bias | bias_startup_release, bias_startup_ramp, bias_tail_current_* | 4 corners x 7 runs | under 0.1 | 2 |
 | latch, clockgen, lshift | latch_decisions, clock_sampling_order, clock_hold_close, clock_hold_release, lshift_delay_apart | 4, 4 and 2 runs | under 0.2 | 2 |
-| encoder | encoder_bench, encoder_reset | once | 0.6 | 1 |
-| all | | 108 runs | | 395 or less |
-| array_dc (signoff/array.toml) | array_gain, array_edge_error, with DRC, LVS and extraction | 4 corners | | 4 wall minutes for the whole configuration (DRC 31 s, LVS 12 s, extraction 12 s, rows 151 s, planted fault 29 s), beside the converter's |
+| encoder | encoder_bench, encoder_reset | once | 0.5 | 1 |
+| all | | 133 runs | | 282 or less |
+| array_dc (signoff/array.toml) | array_gain, array_edge_error, with DRC, LVS and extraction | 4 corners | | the whole configuration beside the converter's (DRC 52 s, LVS 17 s, extraction 16 s, rows 223 s, planted fault 44 s) |
 
-The whole CI rehearsal of d52b307 took 2923 s (49 minutes) on this machine's 8 cores with nothing else running, and the one of bee90f5, with the same circuits, 2871 s, against a budget of 50 minutes and an aim of 30. Before the split, the four ramps ran 44 to 49 minutes each and CI took 53 minutes on this machine. The power testbench now starts last, about 30 minutes in, and sets the end. The aim of 30 minutes is listed in signoff/pending.
+The whole CI rehearsal of 2f26499 took 3519 s (59 minutes) on this machine's 8 cores, against a budget of 50 minutes and an aim of 30, so it missed the budget. The runs of the rows took 2422 s, set by the four ramps and then by the model's clocked check, which starts about 24 minutes in. The three planted faults then took 1011 s, because signoff gives each of them a third of the cores and the T/H fault reruns the 24 model samples two at a time. After that rehearsal the model testbench runs its independent decks side by side wherever half the cores are idle, as in that rerun: a `signoff sim` of two ss_hot samples two at a time took 43 s a sample instead of about 80 s and gave the same SNDR (29.7154 dB). That should bring the fault rerun to about 9 minutes. The ramps, however, now run without bypass (see Results), and in the rehearsal of d52b307, also without bypass, a half took 39 to 42 minutes under load, so CI is expected near 55 minutes, still over the budget. `.ci/run` was not repeated after either change. The budget and the aim are listed in signoff/pending.
 
 ## Ports
 
 | pin | direction | domain | function |
 |---|---|---|---|
-| vinp, vinn | input | analog | differential input, common mode 0.9 V, full scale 1.83 Vpp at tt (1.71 to 1.98 Vpp over the four corners), read from the ramp's end thresholds (1 Vpp at the array over a T/H gain of about 0.54) |
+| vinp, vinn | input | analog | differential input, common mode 0.9 V, full scale 1.83 Vpp at tt (1.68 to 1.98 Vpp over the four corners), read from the ramp's end thresholds (1 Vpp at the array over a T/H gain of about 0.54) |
 | vcm | input | analog | 1.25 V, bottom plates of the T/H and array input common mode |
 | vrefh, vrefl | input | analog | 1.5625 V and 0.9375 V, ladder ends (vcm plus and minus 20 steps of 15.625 mV) |
 | clk | input | VDDA | sample clock, 300 MHz, 50 % duty, falling edge samples |
