@@ -64,7 +64,7 @@ The SNDR comes from the error and noise model (murflash/model.py), which the mod
 
 The output latches are held reset by the bias's latch_reset line in power-down and until a replica tail unit on nbias carries about 70 % of its final current, so every code reads the power-down code 0 until the first right code. The encoder's reset is asserted at once and released through two flops on clk_dig, so rst_n needs no timing from the chip.
 
-The converter's own full scale, from the end thresholds of the CI ramps (`ramp.full_scale_vpp`), is 1.83 Vpp at tt, 1.68 Vpp at ss_cold, 1.72 Vpp at ss_hot and 1.98 Vpp at ff_hot. The ramp spans 2.10 V in 156 samples (the first two of each half hold the reset code and are left out), which gives 3.9 samples a code at ss_cold and more elsewhere, so each threshold is read to within 0.12 to 0.13 LSB. The sine peaks at 1.0 V, slightly above full scale at tt, so that every code is reached.
+The converter's own full scale, from the end thresholds of the CI ramps (`ramp.full_scale_vpp`), is 1.83 Vpp at tt, 1.68 Vpp at ss_cold, 1.72 Vpp at ss_hot and 1.98 Vpp at ff_hot. The ramp spans 2.10 V in 156 steps and 160 samples are read from it (the first two of each half hold the reset code and are left out), which gives 3.9 samples a code at ss_cold and more elsewhere, so each threshold is read to within 0.12 to 0.13 LSB. The sine peaks at 1.0 V, slightly above full scale at tt, so that every code is reached.
 
 `make plots` draws the plots below, and the datasheet's, from the last full run. Each title names the corner and sample that it shows.
 
@@ -112,7 +112,7 @@ The 39 units sit in one row at an 11 um pitch, 436 x 41 um with the guard ring. 
 
 ## Testbenches
 
-Each ngspice run is one thread. Every simulation runs with device bypass and the KLU solver and without gmin stepping (signoff/murflash.toml), which ran a 30 ns converter transient three times faster with the same time points and codes. The ramp decks and the model's T/H and settling decks turn bypass off, because it moved the ramp's last threshold at ss_hot and the T/H's fitted terms, and the model's .noise deck uses the sparse solver, which .noise needs. The minutes below are those of the CI rehearsal of 2f26499 on this machine, taken from the first and last file that signoff wrote in each run's folder (`python3 scripts/bench_minutes.py build/signoff/murflash`), so they are wall minutes under load. The ramp, the sine and the model's clocked check run as two halves side by side, so up to 14 ngspice runs share the 8 cores for the first 25 minutes. The ramp, sine and model commands print the CPU time of their ngspice runs (`cpu_minutes`), which the last column gives for them.
+Each ngspice run is one thread. Every simulation runs with device bypass and the KLU solver and without gmin stepping (signoff/murflash.toml), which ran a 30 ns converter transient three times faster with the same time points and codes. The ramp decks, the model's clocked check and its T/H and settling decks turn bypass off, because it moved the ramp's last threshold at ss_hot and the T/H's fitted terms (the clocked check at tt read the same 0.10 LSB without it, outside CI, for 14 % more CPU), and the model's .noise deck uses the sparse solver, which .noise needs. The minutes below are those of the CI rehearsal of 2f26499 on this machine, taken from the first and last file that signoff wrote in each run's folder (`python3 scripts/bench_minutes.py build/signoff/murflash`), so they are wall minutes under load. The ramp, the sine and the model's clocked check run as two halves side by side, so up to 14 ngspice runs share the 8 cores for the first 25 minutes. The ramp, sine and model commands print the CPU time of their ngspice runs (`cpu_minutes`), which the last column gives for them.
 
 | testbench | rows | runs | wall minutes a run | CPU minutes |
 |---|---|---|---|---|
