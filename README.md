@@ -58,7 +58,7 @@ The design's own rows, held at every corner:
 | bias_tail_current_* (six samples, each corner's own window) | within 10 % | 84.7 to 88.7 uA at tt, 60.4 to 63.8 at ss_cold, 78.0 to 81.4 at ss_hot, 121.7 to 127.1 at ff_hot | each corner |
 | latch_decisions | 0 | 0 | every corner |
 
-ramp_inl_fit missed at ss_hot in that rehearsal because every deck then ran with ngspice's device bypass, which moved the last threshold of the ss_hot ramp. The same ramp without bypass, run outside CI after the rehearsal (`signoff sim signoff/murflash.toml ramp --corner ss_hot`, extracted array), read 0.183 LSB, as in the rehearsal before, so the ramp decks now turn bypass off. `.ci/run` was not repeated after that change, so the ramp figures of the other corners above are still those read with bypass.
+ramp_inl_fit missed at ss_hot in that rehearsal because every deck then ran with ngspice's device bypass, which moved the last threshold of the ss_hot ramp. The same ramp without bypass, run outside CI after the rehearsal (`signoff sim signoff/murflash.toml ramp --corner ss_hot`, extracted array), read 0.183 LSB, as in the rehearsal before, and the ss_cold ramp without bypass read 0.274 LSB, so the ramp decks now turn bypass off. `.ci/run` was not repeated after that change, so the ramp figures of tt and ff_hot above are still those read with bypass.
 
 The SNDR comes from the error and noise model (murflash/model.py), which the model testbench (murflash/modelbench.py) runs once for every sample and corner. Each run simulates its own seed's DC thresholds (array and second-preamplifier sweep, latch bisection), a short T/H run with the array as its load, the settling of the array and second preamplifiers at the latch decision and .noise of one channel, and the model quantises a coherent 4096-point sine at 139.97 MHz, 0.5 dB below the corner's own full scale, with 1 ps rms jitter. The threshold errors of each sample (mismatch and settling) set most of the loss. At ss_hot sample 1, the worst run, a quantiser with the same end thresholds reads 31.27 dB, its own thresholds alone 29.90 dB, the T/H's gain and distortion alone 31.15 dB, and jitter, the comparator noise (0.43 to 0.52 mV rms at the array over the runs, an estimate from .noise) and the 4kTR ladder noise (under 0.08 mV) each cost under 0.02 dB (`python3 -m murflash.model blocks.json` on that run's block results). At tt without mismatch the testbench checks the model's thresholds against the clocked converter on transistors at 300 MS/s, one input level at a time, and every channel agrees within 0.10 LSB.
 

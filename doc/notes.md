@@ -74,7 +74,7 @@ Each entry is a failure met while building the first converter, with its cause a
 - **Device bypass in the model's T/H run.** Against a run at reltol 1e-4, bypass moved the T/H gain by 0.05 % and its cubic term by 30 %, and without gmin stepping the T/H samples started 3 mV off and took several samples to settle at ss_cold. The T/H and settling decks run without bypass and with gmin stepping.
 - **Power testbench ran its transient twice.** With .meas cards beside a control block, ngspice in batch mode ran the analysis once for the cards and once for the control block's run, so the power testbench took twice its time, and with device bypass the two runs differed by 0.01 % and the post refused the figures. The measures now sit in the control block after its one run. A power run at tt then took 2.9 minutes with a light load on the machine, against 17.4 minutes under the full load of the previous CI rehearsal, and still read 22.96 mW.
 - **Device bypass found a false operating point.** With ngspice's device bypass and the KLU solver a 30 ns converter run took 75 CPU-seconds against 228 and gave the same time points, but gmin stepping then ended at a bias point with nbias at 0.70 V instead of 0.82 V, and a ramp read code 0 for three samples while the bias crept back. Gmin stepping is now left out (gminsteps = 0), so source stepping or the transient operating point finds the right point, and a 40-sample ramp at tt gives the same codes as without bypass.
-- **Device bypass moved the ramp's thresholds at ss_hot.** The CI rehearsal of 2f26499, with bypass in every deck, read a best-fit INL of 0.364 LSB at ss_hot against 0.183 in the rehearsal before, all of it at the last threshold, and the same ramp without bypass outside CI (signoff sim, extracted array) read 0.183 LSB. Bypass keeps a device's last evaluation while its terminal voltages move less than the tolerance, which the slow tail of the preamplifiers' settling does near the decision. The ramp decks now turn bypass off, as the model's T/H and settling decks already did.
+- **Device bypass moved the ramp's thresholds at ss_hot.** The CI rehearsal of 2f26499, with bypass in every deck, read a best-fit INL of 0.364 LSB at ss_hot against 0.183 in the rehearsal before, all of it at the last threshold, and the same ramp without bypass outside CI (signoff sim, extracted array) read 0.183 LSB, and the ss_cold ramp 0.274 LSB. Bypass keeps a device's last evaluation while its terminal voltages move less than the tolerance, which the slow tail of the preamplifiers' settling does near the decision. The ramp decks now turn bypass off, as the model's T/H and settling decks already did.
 
 ## Array layout
 
