@@ -46,32 +46,41 @@ def half_size(bench):
     return -(-RECORDS[bench] // HALVES)
 
 
-def run_halves(bench, folder, header, netlist):
-    """Start every half at once, wait for all, and fail when any of them failed."""
-    total, size = RECORDS[bench], half_size(bench)
+def run_decks(folder, decks):
+    """Run the decks side by side, each in its own folder, fail when any of them failed, and return their logs
+    and the CPU seconds of all of them."""
     jobs = []
-    for half in range(HALVES):
-        first = half * size
-        place = folder / f"half{half + 1}"
+    for name, text in decks.items():
+        place = folder / name
         place.mkdir(exist_ok=True)
-        (place / "run.sp").write_text(deck_text(bench, header, netlist, first, min(size, total - first)))
+        (place / "run.sp").write_text(text)
         log = open(place / "run.log", "w")
-        jobs.append((place, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=place,
-                                                  stdout=log, stderr=subprocess.STDOUT)))
-    bad = []
+        jobs.append((name, place, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=place,
+                                                        stdout=log, stderr=subprocess.STDOUT)))
+    logs, bad = {}, []
     seconds = 0.0
-    for place, log, job in jobs:
-        # wait4 gives each half's own CPU time, which the wall time overstates when the cores are shared
+    for name, place, log, job in jobs:
+        # wait4 gives each run's own CPU time, which the wall time overstates when the cores are shared
         _, status, usage = os.wait4(job.pid, 0)
         job.returncode = code = os.waitstatus_to_exitcode(status)
         seconds += usage.ru_utime + usage.ru_stime
         log.close()
-        found = measure.simulation_failures((place / "run.log").read_text(errors="replace"))
+        logs[name] = (place / "run.log").read_text(errors="replace")
+        found = measure.simulation_failures(logs[name])
         if code or found:
-            bad.append(f"{place.name}: {found[:2] or code}")
+            bad.append(f"{name}: {found[:2] or code}")
     if bad:
         raise SimulationError("ngspice failed in " + "; ".join(bad))
-    return [place for place, _, _ in jobs], seconds / 60
+    return logs, seconds
+
+
+def run_halves(bench, folder, header, netlist):
+    """Start every half at once, wait for all, and fail when any of them failed."""
+    total, size = RECORDS[bench], half_size(bench)
+    decks = {f"half{half + 1}": deck_text(bench, header, netlist, half * size, min(size, total - half * size))
+             for half in range(HALVES)}
+    _, seconds = run_decks(folder, decks)
+    return [folder / name for name in decks], seconds / 60
 
 
 def joined_codes(places, keep=None, skip=0):

@@ -3,7 +3,6 @@ import json
 import math
 import os
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -59,29 +58,6 @@ class BenchError(Exception):
 def cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
-
-
-def run_decks(folder, decks):
-    """Run the decks side by side, each in its own folder, and return their logs."""
-    jobs = []
-    for name, text in decks.items():
-        place = folder / name
-        place.mkdir(exist_ok=True)
-        (place / "run.sp").write_text(text)
-        log = open(place / "run.log", "w")
-        jobs.append((name, place, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=place,
-                                                        stdout=log, stderr=subprocess.STDOUT)))
-    logs, bad = {}, []
-    for name, place, log, job in jobs:
-        code = job.wait()
-        log.close()
-        logs[name] = (place / "run.log").read_text(errors="replace")
-        found = measure.simulation_failures(logs[name])
-        if code or found:
-            bad.append(f"{name}: {found[:2] or code}")
-    if bad:
-        raise BenchError("ngspice failed in " + "; ".join(bad))
-    return logs
 
 
 def read_columns(path, count):
@@ -589,7 +565,7 @@ class ClockedCheck:
             place.mkdir(exist_ok=True)
             (place / "levels.spice").write_text(text)
             decks[place.name], ends[place.name] = halves.deck_text("clocked", self.header, self.netlist, 0, count), high
-        run_decks(self.folder, decks)
+        halves.run_decks(self.folder, decks)
         found, first_reads = {}, None
         for place, part in zip(decks, parts):
             reads = register_reads(read_columns(self.folder / place / "thermometer.txt", CHANNELS + 4))
@@ -701,7 +677,8 @@ class Bench:
         return result
 
     def decks(self, decks):
-        return run_decks(self.folder, decks)
+        logs, _ = halves.run_decks(self.folder, decks)
+        return logs
 
     def tha(self):
         self.decks({"tha": tha_deck(self.header, self.netlist)})
@@ -802,8 +779,8 @@ class Bench:
 def main():
     try:
         figures = Bench(os.environ).run()
-    except (BenchError, thresholds.SimulationError, measure.MeasureError, spectrum.SpectrumError,
-            OSError, ValueError, IndexError) as error:
+    except (BenchError, thresholds.SimulationError, halves.SimulationError, measure.MeasureError,
+            spectrum.SpectrumError, OSError, ValueError, IndexError) as error:
         print(f"Error: {error}")
         return 1
     measure.print_figures(figures)
