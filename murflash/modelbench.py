@@ -47,6 +47,7 @@ PMOS_THRESHOLD = 0.45       # the StrongARM integrates until its outputs fall th
 BINS = (0.05, 0.10, 0.15)   # LSB
 BEYOND = 0.2
 CLOCKED_WARMUP = 2          # samples at the first level before the record
+CLOCKED_RUNS = 4            # side by side, so that the check, which starts last, ends with the other benches
 
 
 class BenchError(Exception):
@@ -539,12 +540,14 @@ def crossed(state, decision):
     return decision != (state == "lower")
 
 
-def halves_from_middle(tests):
-    """The tests below and above mid-scale, each ordered from mid-scale outward, so that every run starts near
-    zero, where the held samples that are still settling from the operating point are least off."""
+def parts_from_middle(tests, runs=CLOCKED_RUNS):
+    """The tests below and above mid-scale, each ordered from mid-scale outward and dealt in turn to runs // 2
+    runs, so that every run starts near zero, where the held samples that are still settling from the operating
+    point are least off, and moves about one LSB a sample."""
     lower = sorted((test for test in tests if test[1] < 0), key=lambda test: -test[1])
     upper = sorted((test for test in tests if test[1] >= 0), key=lambda test: test[1])
-    return [part for part in (lower, upper) if part]
+    share = max(runs // 2, 1)
+    return [part for side in (lower, upper) for part in (side[start::share] for start in range(share)) if part]
 
 
 class ClockedCheck:
@@ -554,9 +557,9 @@ class ClockedCheck:
         self.markers = {True: float(predicted[-1] + 3 * lsb_pin), False: float(predicted[0] - 3 * lsb_pin)}
 
     def run(self, name, tests):
-        """Run the tests (channel, level) as two runs side by side, below and above mid-scale, and return the
-        decision of each test and the register reads of the first run."""
-        parts = halves_from_middle(tests)
+        """Run the tests (channel, level) as runs side by side, half of them below and half above mid-scale, and
+        return the decision of each test and the register reads of the first run."""
+        parts = parts_from_middle(tests)
         decks, ends = {}, {}
         for index, part in enumerate(parts, start=1):
             high = part[-1][1] < 0
@@ -666,9 +669,10 @@ class Bench:
             raise BenchError(f"{error.args[0]} is not set") from None
         self.seed = sample_seed(environment.get("SIGNOFF_SEED"))
         self.cpu = {}
-        # Independent decks run side by side only where half the cores are idle, as in the rerun of a planted
-        # fault, so that a full run never holds more ngspice processes than it has jobs. The figures are the same.
-        self.side_by_side = os.getloadavg()[0] < (os.cpu_count() or 1) / 2
+        # Independent decks run side by side only where a quarter of the cores are idle, as in the rerun of a
+        # planted fault, where two samples at a time hold up to six runs, so that a full run never holds many more
+        # ngspice processes than it has cores. The figures are the same either way.
+        self.side_by_side = os.getloadavg()[0] < 0.75 * (os.cpu_count() or 1)
 
     def timed(self, name, action, *arguments):
         start = cpu_seconds()

@@ -289,11 +289,31 @@ def test_a_wrong_line_fails():
 def test_runs_start_at_mid_scale():
     lsb = 0.058
     predicted = (np.arange(CHANNELS) - 15.2) * lsb
-    lower, upper = modelbench.halves_from_middle(modelbench.first_pass_tests(predicted, lsb))
+    tests = modelbench.first_pass_tests(predicted, lsb)
+    parts = modelbench.parts_from_middle(tests, 4)
+    assert len(parts) == 4
+    assert sorted(test for part in parts for test in part) == sorted(tests)
+    for part in parts[:2]:
+        assert [level for _, level in part] == sorted((level for _, level in part), reverse=True)
+        assert -2 * lsb < part[0][1] < 0
+    for part in parts[2:]:
+        assert [level for _, level in part] == sorted(level for _, level in part)
+        assert 0 <= part[0][1] < 2 * lsb
+    # consecutive levels of a run stay within about one LSB
+    assert max(np.max(np.abs(np.diff([level for _, level in part]))) for part in parts) < 1.2 * lsb
+
+
+def test_two_runs_split_at_mid_scale():
+    lsb = 0.058
+    predicted = (np.arange(CHANNELS) - 15.2) * lsb
+    lower, upper = modelbench.parts_from_middle(modelbench.first_pass_tests(predicted, lsb), 2)
     assert len(lower) + len(upper) == 2 * CHANNELS
-    assert [level for _, level in lower] == sorted((level for _, level in lower), reverse=True)
-    assert [level for _, level in upper] == sorted(level for _, level in upper)
-    assert lower[0][1] < 0 <= upper[0][1] and abs(lower[0][1]) < lsb and upper[0][1] < lsb
+    assert max(level for _, level in lower) < 0 <= min(level for _, level in upper)
+
+
+def test_few_tests_leave_no_empty_run():
+    parts = modelbench.parts_from_middle([(3, -0.1), (20, 0.2), (21, 0.3)], 4)
+    assert [len(part) for part in parts] == [1, 1, 1]
 
 
 def test_marker_at_the_top_after_a_run_that_ends_at_the_bottom():
