@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from murflash import halves, measure, spectrum, thresholds
+from murflash import measure, parts, spectrum, thresholds
 
 CHANNELS = thresholds.CHANNELS
 LSB = thresholds.LSB
@@ -378,10 +378,10 @@ def noise_summary(text):
 
 def device_noise(values):
     """Output noise of every noise source instance (not its parts), rms volts."""
-    parts = (".1overf", "_1overf", "_thermal", ".id", ".igb", ".igd", ".igs", ".rbdb", ".rbpb", ".rbpd",
-             ".rbps", ".rbsb", ".rd", ".rg", ".rs")
+    suffixes = (".1overf", "_1overf", "_thermal", ".id", ".igb", ".igd", ".igs", ".rbdb", ".rbpb", ".rbpd",
+                ".rbps", ".rbsb", ".rd", ".rg", ".rs")
     return {name[len("onoise_total"):].lstrip("._"): value for name, value in values.items()
-            if name.startswith("onoise_total") and name != "onoise_total" and not name.endswith(parts)}
+            if name.startswith("onoise_total") and name != "onoise_total" and not name.endswith(suffixes)}
 
 
 def split_noise(values, channel=NOISE_CHANNEL):
@@ -559,18 +559,18 @@ class ClockedCheck:
     def run(self, name, tests):
         """Run the tests (channel, level) as runs side by side, half of them below and half above mid-scale, and
         return the decision of each test and the register reads of the first run."""
-        parts = parts_from_middle(tests)
+        runs = parts_from_middle(tests)
         decks, ends = {}, {}
-        for index, part in enumerate(parts, start=1):
+        for index, part in enumerate(runs, start=1):
             high = part[-1][1] < 0
             text, count = levels_file([level for _, level in part] + [self.markers[high]])
             place = self.folder / f"{name}_{index}"
             place.mkdir(exist_ok=True)
             (place / "levels.spice").write_text(text)
-            decks[place.name], ends[place.name] = halves.deck_text("clocked", self.header, self.netlist, 0, count), high
-        halves.run_decks(self.folder, decks)
+            decks[place.name], ends[place.name] = parts.deck_text("clocked", self.header, self.netlist, 0, count), high
+        parts.run_decks(self.folder, decks)
         found, first_reads = {}, None
-        for place, part in zip(decks, parts):
+        for place, part in zip(decks, runs):
             reads = register_reads(read_columns(self.folder / place / "thermometer.txt", CHANNELS + 4))
             decisions = read_levels(reads, part, self.markers[ends[place]], ends[place])
             found.update(zip(part, decisions))
@@ -681,7 +681,7 @@ class Bench:
         return result
 
     def decks(self, decks):
-        logs, _ = halves.run_decks(self.folder, decks)
+        logs, _ = parts.run_decks(self.folder, decks)
         return logs
 
     def tha(self):
@@ -783,7 +783,7 @@ class Bench:
 def main():
     try:
         figures = Bench(os.environ).run()
-    except (BenchError, thresholds.SimulationError, halves.SimulationError, measure.MeasureError,
+    except (BenchError, thresholds.SimulationError, parts.SimulationError, measure.MeasureError,
             spectrum.SpectrumError, OSError, ValueError, IndexError) as error:
         print(f"Error: {error}")
         return 1

@@ -17,9 +17,9 @@ def bench_minutes(spec):
     for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
         runs = []
         for run in sorted(path for path in bench.iterdir() if path.is_dir()):
-            # a bench that runs its record as halves side by side spends the CPU time of each half
-            halves = sorted(run.glob("half*"))
-            runs += [run_minutes(half) for half in halves] if halves else [run_minutes(run)]
+            # a bench that runs its record as parts side by side spends the CPU time of each part
+            pieces = sorted(run.glob("part*"))
+            runs += [run_minutes(piece) for piece in pieces] if pieces else [run_minutes(run)]
         if runs:
             benches[bench.name] = runs
     if not benches:

@@ -10,7 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from murflash import halves, measure, model, spectrum
+from murflash import measure, model, parts, spectrum
 
 DNL_LIMIT = 0.5
 INL_LIMIT = 0.6
@@ -47,7 +47,7 @@ def save(figure, output):
 
 def ramp_plot(spec, output):
     (folder,) = runs(spec, "ramp", "tt")
-    inputs, codes = halves.joined_codes(sorted(folder.glob("half*")))
+    inputs, codes = parts.joined_codes(sorted(folder.glob("part*")))
     figure, axis = new_figure()
     axis.step(inputs, codes, where="post", linewidth=1)
     axis.plot(inputs, codes, ".", markersize=3)

@@ -1,4 +1,4 @@
-"""Whole-converter ramps and sine run as two halves side by side, joined into one record."""
+"""Whole-converter ramps and sine run as parts side by side, joined into one record."""
 
 import os
 import subprocess
@@ -14,7 +14,9 @@ RECORDS = {"ramp": 156, "ramp400": 156, "sine": 128}
 RAMPS = ("ramp", "ramp400")
 CYCLES = 59                 # sine cycles in its record
 JOIN_TOLERANCE = 0.01       # V, under one ramp step at the pins (13.5 mV)
-HALVES = 2
+# Parts of each record, run side by side. The ramps set the length of CI, so they run as four parts; each part
+# settles for 10 ns at its first sample and runs 5 periods past its last, so more parts cost more CPU time.
+PARTS = {"ramp": 4, "ramp400": 2, "sine": 2}
 
 
 class SimulationError(Exception):
@@ -42,8 +44,8 @@ def deck_text(bench, header, netlist, first, count):
     return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body + tail) + "\n"
 
 
-def half_size(bench):
-    return -(-RECORDS[bench] // HALVES)
+def part_size(bench):
+    return -(-RECORDS[bench] // PARTS[bench])
 
 
 def run_decks(folder, decks):
@@ -74,25 +76,25 @@ def run_decks(folder, decks):
     return logs, seconds
 
 
-def run_halves(bench, folder, header, netlist):
-    """Start every half at once, wait for all, and fail when any of them failed."""
-    total, size = RECORDS[bench], half_size(bench)
-    decks = {f"half{half + 1}": deck_text(bench, header, netlist, half * size, min(size, total - half * size))
-             for half in range(HALVES)}
+def run_parts(bench, folder, header, netlist):
+    """Start every part at once, wait for all, and fail when any of them failed."""
+    total, size = RECORDS[bench], part_size(bench)
+    decks = {f"part{part + 1}": deck_text(bench, header, netlist, part * size, min(size, total - part * size))
+             for part in range(PARTS[bench])}
     _, seconds = run_decks(folder, decks)
     return [folder / name for name in decks], seconds / 60
 
 
 def joined_codes(places, keep=None, skip=0):
-    """Inputs and codes of every half in order, each half cut to its last keep codes when keep is given."""
-    return join(half_codes(places, keep, skip))
+    """Inputs and codes of every part in order, each part cut to its last keep codes when keep is given."""
+    return join(part_codes(places, keep, skip))
 
 
 def join(parts):
     return np.concatenate([part[0] for part in parts]), np.concatenate([part[1] for part in parts])
 
 
-def half_codes(places, keep=None, skip=0):
+def part_codes(places, keep=None, skip=0):
     parts = []
     for place in places:
         time, columns = measure.read_table(place / "codes.txt", measure.CODE_COLUMNS)
@@ -107,22 +109,22 @@ def half_codes(places, keep=None, skip=0):
 
 def figures(bench, places):
     if bench in RAMPS:
-        parts = half_codes(places, skip=measure.RESET_SAMPLES)
-        # Each half must start where the one before ended, which also shows that the window reached the deck.
+        parts = part_codes(places, skip=measure.RESET_SAMPLES)
+        # Each part must start where the one before ended, which also shows that the window reached the deck.
         for before, after in zip(parts, parts[1:]):
             if abs(after[0][0] - before[0][-1]) > JOIN_TOLERANCE:
-                raise measure.MeasureError("a half of the ramp does not start where the one before ended")
+                raise measure.MeasureError("a part of the ramp does not start where the one before ended")
         values, counts = measure.ramp_figures(*join(parts))
         if bench == "ramp400":
             values |= timing_figures(places)
         return values, counts
-    inputs, codes = joined_codes(places, keep=half_size(bench))
+    inputs, codes = joined_codes(places, keep=part_size(bench))
     check_coherent(inputs[-RECORDS[bench]:])
     return measure.sine_figures(codes[-RECORDS[bench]:], CYCLES)
 
 
 def timing_figures(places):
-    """Line timing of every half: the median decision time, and the shortest margins of t."""
+    """Line timing of every part: the median decision time, and the shortest margins of t."""
     parts = [measure.line_figures(place) for place in places]
     return {"decision_ns": float(np.median([part["decision_ns"] for part in parts])),
             "t_setup_ns": min(part["t_setup_ns"] for part in parts),
@@ -130,7 +132,7 @@ def timing_figures(places):
 
 
 def check_coherent(inputs, cycles=CYCLES, tolerance=0.05):
-    """The joined inputs must be one sine of the record's cycles, or a half ran at the wrong phase."""
+    """The joined inputs must be one sine of the record's cycles, or a part ran at the wrong phase."""
     phase = 2 * np.pi * cycles * np.arange(inputs.size) / inputs.size
     basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones(inputs.size)])
     fit, *_ = np.linalg.lstsq(basis, inputs, rcond=None)
@@ -143,12 +145,12 @@ def check_coherent(inputs, cycles=CYCLES, tolerance=0.05):
 
 def main(argv):
     if len(argv) != 1 or argv[0] not in RECORDS:
-        print(f"usage: python3 -m murflash.halves {{{','.join(RECORDS)}}}", file=sys.stderr)
+        print(f"usage: python3 -m murflash.parts {{{','.join(RECORDS)}}}", file=sys.stderr)
         return 2
     bench = argv[0]
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
-        places, minutes = run_halves(bench, folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+        places, minutes = run_parts(bench, folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
         values, counts = figures(bench, places)
     except KeyError as error:
         print(f"Error: {error.args[0]} is not set")

@@ -1,23 +1,25 @@
 import numpy as np
 import pytest
 
-from murflash import halves, measure
+from murflash import measure, parts
 from test_measure import ideal_codes, ramp, write_codes
 
 
-def write_halves(folder, inputs, codes, hold=0):
-    """Two halves that share their middle sample, as the ramp deck's windows do. With hold, each half
-    first stays at its first level for hold samples, of which the first RESET_SAMPLES read code 0."""
-    middle = len(inputs) // 2
+def write_parts(folder, inputs, codes, hold=0, count=2):
+    """count parts, each sharing its first sample with the last of the part before, as the ramp deck's windows
+    do. With hold, each part first stays at its first level for hold samples, of which the first RESET_SAMPLES
+    read code 0."""
+    edges = [round(index * (len(inputs) - 1) / count) for index in range(count + 1)]
     places = []
-    for index, cut in enumerate((slice(0, middle + 1), slice(middle, None))):
+    for index in range(count):
+        cut = slice(edges[index], edges[index + 1] + 1)
         part_inputs, part_codes = inputs[cut], codes[cut]
         if hold:
             start = np.full(hold, part_codes[0])
             start[:measure.RESET_SAMPLES] = 0
             part_inputs = np.concatenate([np.full(hold, part_inputs[0]), part_inputs])
             part_codes = np.concatenate([start, part_codes])
-        place = folder / f"half{index + 1}"
+        place = folder / f"part{index + 1}"
         place.mkdir()
         write_codes(place / "codes.txt", part_inputs, part_codes)
         places.append(place)
@@ -33,7 +35,7 @@ def header(folder):
 
 
 def test_deck_puts_the_corner_and_window_after_the_defaults(tmp_path):
-    text = halves.deck_text("ramp", header(tmp_path), "/run/cells.spice", 78, 78).splitlines()
+    text = parts.deck_text("ramp", header(tmp_path), "/run/cells.spice", 78, 78).splitlines()
     assert text[0].startswith("ramp:")
     defaults = next(number for number, line in enumerate(text) if "first=0" in line)
     own_supply = next(number for number, line in enumerate(text) if line.startswith(".param vdd=1.8"))
@@ -42,24 +44,24 @@ def test_deck_puts_the_corner_and_window_after_the_defaults(tmp_path):
 
 
 def test_ramp400_deck_runs_at_400_msps_with_a_window(tmp_path):
-    text = halves.deck_text("ramp400", header(tmp_path), "/run/cells.spice", 78, 78)
+    text = parts.deck_text("ramp400", header(tmp_path), "/run/cells.spice", 78, 78)
     assert text.startswith("ramp400:") and "period=2.5n" in text
     assert text.splitlines()[-2] == ".param first=78 count=78"
     assert "set num_threads=1" in text
 
 
 def test_deck_inlines_the_project_files(tmp_path):
-    text = halves.deck_text("sine", header(tmp_path), "n", 64, 64)
+    text = parts.deck_text("sine", header(tmp_path), "n", 64, 64)
     assert "$ROOT" not in text
     assert ".subckt adc_analog" in text and ".subckt encoder_dig" in text
-    assert str(halves.ROOT / "build" / "encoder_cosim.so") in text
+    assert str(parts.ROOT / "build" / "encoder_cosim.so") in text
 
 
 def test_deck_needs_the_corner_supply(tmp_path):
     path = tmp_path / "header.spice"
     path.write_text(".temp 27\n")
-    with pytest.raises(halves.SimulationError):
-        halves.deck_text("ramp", path, "n", 0, 78)
+    with pytest.raises(parts.SimulationError):
+        parts.deck_text("ramp", path, "n", 0, 78)
 
 
 def test_failures_read_from_the_log():
@@ -70,10 +72,10 @@ def test_failures_read_from_the_log():
 
 # JOINED RECORDS
 
-def test_ramp_halves_join_into_the_whole_ramp(tmp_path):
+def test_ramp_parts_join_into_the_whole_ramp(tmp_path):
     inputs = ramp()
     codes = ideal_codes(inputs)
-    values, counts = halves.figures("ramp", write_halves(tmp_path, inputs, codes, hold=3))
+    values, counts = parts.figures("ramp", write_parts(tmp_path, inputs, codes, hold=3, count=parts.PARTS["ramp"]))
     whole, _ = measure.ramp_figures(inputs, codes)
     assert values["missing_codes"] == 0
     assert values["code_error_max"] <= 1
@@ -81,12 +83,12 @@ def test_ramp_halves_join_into_the_whole_ramp(tmp_path):
     assert counts.sum() == values["samples"]
 
 
-def test_reset_codes_at_the_start_of_a_half_would_spoil_the_ramp(tmp_path):
+def test_reset_codes_at_the_start_of_a_part_would_spoil_the_ramp(tmp_path):
     inputs = ramp()
-    places = write_halves(tmp_path, inputs, ideal_codes(inputs), hold=3)
-    values, _ = measure.ramp_figures(*halves.joined_codes(places))
+    places = write_parts(tmp_path, inputs, ideal_codes(inputs), hold=3, count=4)
+    values, _ = measure.ramp_figures(*parts.joined_codes(places))
     assert values["code_error_max"] >= 15
-    values, _ = halves.figures("ramp", places)
+    values, _ = parts.figures("ramp", places)
     assert values["code_error_max"] <= 1
 
 
@@ -125,49 +127,51 @@ def test_line_timing_needs_its_file_and_every_line(tmp_path):
         measure.line_figures(tmp_path)
 
 
-def test_ramp_halves_out_of_order_fail(tmp_path):
+def test_ramp_parts_out_of_order_fail(tmp_path):
     inputs = ramp()
     codes = ideal_codes(inputs)
-    places = write_halves(tmp_path, inputs, codes)
+    places = write_parts(tmp_path, inputs, codes, count=4)
     with pytest.raises(measure.MeasureError):
-        halves.figures("ramp", places[::-1])
+        parts.figures("ramp", places[::-1])
+    with pytest.raises(measure.MeasureError):
+        parts.figures("ramp", [places[0], places[2], places[1], places[3]])
 
 
-def test_joined_codes_keep_the_last_of_each_half(tmp_path):
+def test_joined_codes_keep_the_last_of_each_part(tmp_path):
     inputs = np.linspace(-0.8, 0.8, 20)
     codes = np.arange(20)
-    places = write_halves(tmp_path, inputs, codes)
-    _, kept = halves.joined_codes(places, keep=4)
+    places = write_parts(tmp_path, inputs, codes)
+    _, kept = parts.joined_codes(places, keep=4)
     assert kept.size == 8
     assert np.all(kept[:4] <= 10) and np.all(kept[4:] >= 10)
     assert kept[3] == 10 and kept[-1] == 19
     with pytest.raises(measure.MeasureError):
-        halves.joined_codes(places, keep=40)
+        parts.joined_codes(places, keep=40)
 
 
-def test_coherent_check_takes_one_sine_and_rejects_a_repeated_half():
+def test_coherent_check_takes_one_sine_and_rejects_a_repeated_part():
     n = np.arange(128)
     sine = 0.9 * np.sin(2 * np.pi * 59 * n / 128 + 0.3)
-    halves.check_coherent(sine, 59)
+    parts.check_coherent(sine, 59)
     with pytest.raises(measure.MeasureError):
-        halves.check_coherent(np.concatenate([sine[:64], sine[:64]]), 59)
+        parts.check_coherent(np.concatenate([sine[:64], sine[:64]]), 59)
     with pytest.raises(measure.MeasureError):
-        halves.check_coherent(np.zeros(128), 59)
+        parts.check_coherent(np.zeros(128), 59)
 
 
-def test_missing_half_fails(tmp_path):
+def test_missing_part_fails(tmp_path):
     inputs = ramp()
-    places = write_halves(tmp_path, inputs, ideal_codes(inputs))
-    (places[1] / "codes.txt").unlink()
+    places = write_parts(tmp_path, inputs, ideal_codes(inputs), count=4)
+    (places[2] / "codes.txt").unlink()
     with pytest.raises(measure.MeasureError):
-        halves.figures("ramp", places)
+        parts.figures("ramp", places)
 
 
 def test_main_without_signoff_folder_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    assert halves.main(["ramp"]) == 1
+    assert parts.main(["ramp"]) == 1
     assert "SIGNOFF_DIR" in capsys.readouterr().out
-    assert halves.main(["staircase"]) == 2
+    assert parts.main(["staircase"]) == 2
 
 
 def fake_ngspice(folder, monkeypatch, script):
@@ -179,16 +183,26 @@ def fake_ngspice(folder, monkeypatch, script):
     monkeypatch.setenv("PATH", f"{place}:/usr/bin:/bin")
 
 
-def test_halves_run_side_by_side_and_fail_on_a_bad_deck(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path, monkeypatch, 'case "$PWD" in *half2) echo "Error: no such subckt"; exit 1;; esac\n')
-    with pytest.raises(halves.SimulationError, match="half2"):
-        halves.run_halves("sine", tmp_path, header(tmp_path), "n")
-    assert (tmp_path / "half1" / "run.sp").is_file()
+def test_parts_run_side_by_side_and_fail_on_a_bad_deck(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, 'case "$PWD" in *part2) echo "Error: no such subckt"; exit 1;; esac\n')
+    with pytest.raises(parts.SimulationError, match="part2"):
+        parts.run_parts("sine", tmp_path, header(tmp_path), "n")
+    assert (tmp_path / "part1" / "run.sp").is_file()
 
 
-def test_halves_report_their_cpu_time(tmp_path, monkeypatch):
+def test_parts_report_their_cpu_time(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch, "echo done\n")
-    places, minutes = halves.run_halves("ramp", tmp_path, header(tmp_path), "n")
-    assert [place.name for place in places] == ["half1", "half2"]
+    places, minutes = parts.run_parts("ramp", tmp_path, header(tmp_path), "n")
+    assert [place.name for place in places] == ["part1", "part2", "part3", "part4"]
     assert 0 <= minutes < 1
-    assert ".param first=78 count=78" in (tmp_path / "half2" / "run.sp").read_text()
+    # the ramp's 156 samples in four windows of 39, each after the one before
+    windows = [line for place in places for line in (place / "run.sp").read_text().splitlines()
+               if line.startswith(".param first=")]
+    assert windows == [f".param first={first} count=39" for first in (0, 39, 78, 117)]
+
+
+def test_sine_runs_as_two_parts(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "echo done\n")
+    places, _ = parts.run_parts("sine", tmp_path, header(tmp_path), "n")
+    assert [place.name for place in places] == ["part1", "part2"]
+    assert ".param first=64 count=64" in (tmp_path / "part2" / "run.sp").read_text()
