@@ -47,7 +47,7 @@ PMOS_THRESHOLD = 0.45       # the StrongARM integrates until its outputs fall th
 BINS = (0.05, 0.10, 0.15)   # LSB
 BEYOND = 0.2
 CLOCKED_WARMUP = 2          # samples at the first level before the record
-CLOCKED_RUNS = 4            # side by side, so that the check, which starts last, ends with the other benches
+CLOCKED_RUNS = 2            # side by side; each holds about 1.3 GB, and the check starts while the ramps still run
 
 
 class BenchError(Exception):

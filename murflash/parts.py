@@ -14,9 +14,11 @@ RECORDS = {"ramp": 156, "ramp400": 156, "sine": 128}
 RAMPS = ("ramp", "ramp400")
 CYCLES = 59                 # sine cycles in its record
 JOIN_TOLERANCE = 0.01       # V, under one ramp step at the pins (13.5 mV)
-# Parts of each record, run side by side. The ramps set the length of CI, so they run as four parts; each part
-# settles for 10 ns at its first sample and runs 5 periods past its last, so more parts cost more CPU time.
-PARTS = {"ramp": 4, "ramp400": 2, "sine": 2}
+# Parts of each record, run side by side. Each part settles for 10 ns at its first sample and runs 5 periods past
+# its last, so more parts cost more CPU time, and each converter run holds about 1.3 GB: the four ramps and the
+# sine in two parts each are ten runs and 13 GB at the start of CI, while four parts of each ramp ran a 23 GB
+# machine out of memory.
+PARTS = {"ramp": 2, "ramp400": 2, "sine": 2}
 
 
 class SimulationError(Exception):

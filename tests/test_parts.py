@@ -193,12 +193,12 @@ def test_parts_run_side_by_side_and_fail_on_a_bad_deck(tmp_path, monkeypatch):
 def test_parts_report_their_cpu_time(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch, "echo done\n")
     places, minutes = parts.run_parts("ramp", tmp_path, header(tmp_path), "n")
-    assert [place.name for place in places] == ["part1", "part2", "part3", "part4"]
+    assert [place.name for place in places] == ["part1", "part2"]
     assert 0 <= minutes < 1
-    # the ramp's 156 samples in four windows of 39, each after the one before
+    # the ramp's 156 samples in two windows of 78, the second after the first
     windows = [line for place in places for line in (place / "run.sp").read_text().splitlines()
                if line.startswith(".param first=")]
-    assert windows == [f".param first={first} count=39" for first in (0, 39, 78, 117)]
+    assert windows == [".param first=0 count=78", ".param first=78 count=78"]
 
 
 def test_sine_runs_as_two_parts(tmp_path, monkeypatch):

@@ -75,6 +75,7 @@ Each entry is a failure met while building the first converter, with its cause a
 - **Power testbench ran its transient twice.** With .meas cards beside a control block, ngspice in batch mode ran the analysis once for the cards and once for the control block's run, so the power testbench took twice its time, and with device bypass the two runs differed by 0.01 % and the post refused the figures. The measures now sit in the control block after its one run. A power run at tt then took 2.9 minutes with a light load on the machine, against 17.4 minutes under the full load of the previous CI rehearsal, and still read 22.96 mW.
 - **Device bypass found a false operating point.** With ngspice's device bypass and the KLU solver a 30 ns converter run took 75 CPU-seconds against 228 and gave the same time points, but gmin stepping then ended at a bias point with nbias at 0.70 V instead of 0.82 V, and a ramp read code 0 for three samples while the bias crept back. Gmin stepping is now left out (gminsteps = 0), so source stepping or the transient operating point finds the right point, and a 40-sample ramp at tt gives the same codes as without bypass.
 - **Device bypass moved the ramp's thresholds at ss_hot.** The CI rehearsal of 2f26499, with bypass in every deck, read a best-fit INL of 0.364 LSB at ss_hot against 0.183 in the rehearsal before, all of it at the last threshold, and the same ramp without bypass outside CI (signoff sim, extracted array) read 0.183 LSB, and the ss_cold ramp 0.274 LSB. Bypass keeps a device's last evaluation while its terminal voltages move less than the tolerance, which the slow tail of the preamplifiers' settling does near the decision. The ramp decks now turn bypass off, as the model's T/H and settling decks already did.
+- **Looser time-step control moved the ramp's end thresholds.** ngspice sets trtol to 1 wherever an XSPICE device is present, and the encoder's bridges are in every converter deck, and the same converter run without the encoder took 40 % less analysis time. With trtol back at 7 (`set xtrtol=7`) the thermometer words of a twelve-sample ramp window at tt came out with bubbles up to two codes from the input. At 3 the words matched those at 1 over that window with 25 % less analysis time, but the full ramp at ss_cold then read 3 of 160 codes one code off, each at a code edge, which moved the full scale from 1.675 to 1.667 Vpp and the best-fit INL from 0.275 to 0.307 LSB (`signoff sim` of both, extracted array, outside CI). The converter decks keep ngspice's trtol of 1.
 
 ## Array layout
 
