@@ -30,8 +30,9 @@ Xenc rst_n clk_dig t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17
 Rinp inp vinp 50
 Rinn inn vinn 50
 
-* Without device bypass, as in the ramp: at tt the worst channel stays in the 0.10 LSB bin either way, for 14 % more CPU
-.options bypass=0
+* Without device bypass, as in the ramp: at tt the worst channel stays in the 0.10 LSB bin either way, for 14 % more CPU.
+* A hundred source steps, as in the ramp, whose operating point at zero input ten steps did not find.
+.options bypass=0 srcsteps=100
 .tran 100p {stop}
 
 .control

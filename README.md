@@ -157,7 +157,7 @@ A positive input difference gives a high code. The T/H inverts, so its outputs c
 | layout/ | Magic script of the averaging array |
 | rtl/ | encoder and its co-simulation wrapper |
 | benches/ | ngspice testbenches, one per row of the limits |
-| murflash/ | error and noise model and its testbench, averaging calculation, measurements, threshold search, the ramp and sine run as halves, spectrum helpers |
+| murflash/ | error and noise model and its testbench, averaging calculation, measurements, threshold search, the ramp and sine run as parts side by side, spectrum helpers |
 | tb/, flow/ | encoder testbench and reset test, OpenROAD flow on sky130hd |
 | signoff/ | sign-off configurations (murflash.toml, array.toml), the copy of the locked limits, open items, the crossed corners in signoff/crossed/ and the 400 MS/s ramps in signoff/stretch/ |
 | doc/ | datasheet, averaging calculation record, design review, design notes, records of the runs outside CI, and the attempt records of the out-of-reach row |

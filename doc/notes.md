@@ -76,6 +76,8 @@ Each entry is a failure met while building the first converter, with its cause a
 - **Device bypass found a false operating point.** With ngspice's device bypass and the KLU solver a 30 ns converter run took 75 CPU-seconds against 228 and gave the same time points, but gmin stepping then ended at a bias point with nbias at 0.70 V instead of 0.82 V, and a ramp read code 0 for three samples while the bias crept back. Gmin stepping is now left out (gminsteps = 0), so source stepping or the transient operating point finds the right point, and a 40-sample ramp at tt gives the same codes as without bypass.
 - **Device bypass moved the ramp's thresholds at ss_hot.** The CI rehearsal of 2f26499, with bypass in every deck, read a best-fit INL of 0.364 LSB at ss_hot against 0.183 in the rehearsal before, all of it at the last threshold, and the same ramp without bypass outside CI (signoff sim, extracted array) read 0.183 LSB, and the ss_cold ramp 0.274 LSB. Bypass keeps a device's last evaluation while its terminal voltages move less than the tolerance, which the slow tail of the preamplifiers' settling does near the decision. The ramp decks now turn bypass off, as the model's T/H and settling decks already did.
 - **Looser time-step control moved the ramp's end thresholds.** ngspice sets trtol to 1 wherever an XSPICE device is present, and the encoder's bridges are in every converter deck, and the same converter run without the encoder took 40 % less analysis time. With trtol back at 7 (`set xtrtol=7`) the thermometer words of a twelve-sample ramp window at tt came out with bubbles up to two codes from the input. At 3 the words matched those at 1 over that window with 25 % less analysis time, but the full ramp at ss_cold then read 3 of 160 codes one code off, each at a code edge, which moved the full scale from 1.675 to 1.667 Vpp and the best-fit INL from 0.275 to 0.307 LSB (`signoff sim` of both, extracted array, outside CI). The converter decks keep ngspice's trtol of 1.
+- **Four parts of each ramp ran the machine out of memory.** Each converter run holds about 1.3 GB, as the kit's models are expanded for every transistor instance, and with each ramp in four parts the start of a CI rehearsal held 20 ngspice runs and 20 GB of the machine's 23 GB, so the kernel killed three of them within two minutes. The ramps and the sine run as two parts each again (ten converter runs, about 13 GB, at the start), and the model's clocked check, which starts while the ramps still run, as two runs.
+- **CI stopped at its 120-minute limit.** The landing CI of ada94ae ran out of time with the converter's sign-off still running. After device bypass was turned off in the ramp decks, with gmin stepping already left out of every deck, ten source steps no longer found the operating point of the tt ramp's second part, whose input starts at zero, and the transient operating point that ngspice then falls back to had not ended after 33 minutes in the CI rehearsal of ed36148, against a bound of 120 minutes on the ramp. The ramp and clocked decks now take a hundred source steps, which find the point (nbias 0.820 V, as gmin stepping and bypass also give), and the converter benches are bound to 40 or 60 minutes, so a stalled run fails its bench within CI.
 
 ## Array layout
 
