@@ -83,12 +83,12 @@ A second reading of the plan, without simulation, added two cases about the mode
      - The model would take its thresholds from DC block runs and be judged against DC block runs, so preamp settling reaches no row. A transient of the array and preamp2 at tt (ideal held step to threshold 28, read 1.53 ns later) left preamp2 54 mV short of its final output, about 0.24 LSB of outward threshold shift.
      - high
      - model_thresholds is to be judged against thresholds of the clocked converter at 300 MS/s, resolved to 0.05 LSB, and the model takes preamp settling from same-corner block runs.
-     - model bench (``python3 -m murflash.modelbench``): each sample run simulates the extracted array and the second preamplifiers after held steps from the zero difference of track, with its corner's held waveform and decision time from its own T/H run, and shifts every threshold by what is left at the decision (``settling_max_lsb`` 0.026 to 0.113 LSB over the four corners in the CI rehearsal of 2f26499). The run without mismatch at tt checks the model's thresholds against the clocked converter at 300 MS/s, one input level at a time at the pins, in bins of 0.05 LSB: ``model.threshold_error_lsb`` read 0.10 LSB against 0.15 (row model_thresholds).
+     - model bench (``python3 -m murflash.modelbench``): each sample run simulates the extracted array and the second preamplifiers after held steps from the zero difference of track, with its corner's held waveform and decision time from its own T/H run, and shifts every threshold by what is left at the decision (``settling_max_lsb`` 0.026 to 0.113 LSB over the four corners in the CI rehearsals of 2f26499 and b55a28f). The run without mismatch at tt checks the model's thresholds against the clocked converter at 300 MS/s, one input level at a time at the pins, in bins of 0.05 LSB: ``model.threshold_error_lsb`` read 0.10 LSB against 0.15 (row model_thresholds).
    * - R13
      - The SNDR row would see only the array's thresholds with no mismatch, leaving out preamp2 and the latch, about 64 % of the offset variance.
      - high
      - The model takes the complete thresholds (array, preamp2 and latch) of every fixed-seed sample from the thresholds testbench at the same corner and reports the lowest SNDR.
-     - model bench: each of the six fixed-seed samples at each of the four corners runs the DC threshold sweep and the latch bisection of its own seed before the model quantises with those thresholds. Row sndr holds all 24: the lowest SNDR was 29.72 dB (ss_hot sample 1) in the CI rehearsal of 2f26499, against 27 dB, and the stretch row's 29 dB was met as well.
+     - model bench: each of the six fixed-seed samples at each of the four corners runs the DC threshold sweep and the latch bisection of its own seed before the model quantises with those thresholds. Row sndr holds all 24: the lowest SNDR was 29.72 dB (ss_hot sample 1) in the CI rehearsals of 2f26499 and b55a28f, against 27 dB, and the stretch row's 29 dB was met as well.
 
 The first converter was then read as a review reads it, from the netlists, the testbenches and the waveforms of a clean-clone CI run, with converter runs outside CI where a case needed one.
 

@@ -47,7 +47,8 @@ def save(figure, output):
 
 def ramp_plot(spec, output):
     (folder,) = runs(spec, "ramp", "tt")
-    inputs, codes = parts.joined_codes(sorted(folder.glob("part*")))
+    # the first samples of each part hold the reset code, as in the ramp's own figures
+    inputs, codes = parts.joined_codes(sorted(folder.glob("part*")), skip=measure.RESET_SAMPLES)
     figure, axis = new_figure()
     axis.step(inputs, codes, where="post", linewidth=1)
     axis.plot(inputs, codes, ".", markersize=3)

@@ -40,3 +40,20 @@ def test_spectrum_shows_the_lowest_sndr_in_either_order(tmp_path):
             (spec / "model" / name / "blocks.json").write_text(json.dumps(blocks(errors)))
         assert plot_results.spectrum_plot(spec, tmp_path / "spectrum.png").name == names[1]
     assert (tmp_path / "spectrum.png").stat().st_size > 0
+
+
+def test_ramp_plot_leaves_out_the_reset_codes_of_each_part(tmp_path, monkeypatch):
+    from test_measure import ideal_codes, ramp
+    from test_parts import write_parts
+    inputs = ramp()
+    folder = tmp_path / "spec" / "ramp" / "tt"
+    folder.mkdir(parents=True)
+    write_parts(folder, inputs, ideal_codes(inputs), hold=3)
+    shown = {}
+    monkeypatch.setattr(plot_results, "save", lambda figure, output: shown.update(figure=figure))
+    plot_results.ramp_plot(tmp_path / "spec", tmp_path / "ramp.png")
+    x, y = shown["figure"].axes[0].lines[0].get_data()
+    # the second part starts at mid-scale, where a reset code 0 would show as a spike
+    assert np.all(y[x > 0] > 0)
+    raw_inputs, raw_codes = plot_results.parts.joined_codes(sorted(folder.glob("part*")))
+    assert np.any(raw_codes[raw_inputs > 0] == 0)

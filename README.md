@@ -14,7 +14,7 @@ The datasheet, doc/datasheet.md, gives the pins, the operating conditions, every
 
 ## Results
 
-Figures from `signoff run signoff/murflash.toml` through `.ci/run` on a clean clone of commit 2f26499 with ../shared beside it (the CI rehearsal), except where the run column says otherwise. That run ended SIGNOFF FAIL on one design row, ramp_inl_fit at ss_hot (below). Every bench that holds the averaging array simulates its capacitance extraction from the drawn layout, with joined fingers, and the other blocks are schematics with junction areas and estimated wire loads. Mismatch rows hold six fixed-seed samples at each of the four locked corners (tt, ss_cold, ss_hot, ff_hot).
+Figures from `signoff run signoff/murflash.toml` through `.ci/run` on a clean clone of commit b55a28f with ../shared beside it (the CI rehearsal), except where the run column says otherwise. That run ended SIGNOFF OPEN: every row is met except tha_device_voltage, which is listed as out of reach with its attempts. Every bench that holds the averaging array simulates its capacitance extraction from the drawn layout, with joined fingers, and the other blocks are schematics with junction areas and estimated wire loads. Mismatch rows hold six fixed-seed samples at each of the four locked corners (tt, ss_cold, ss_hot, ff_hot).
 
 | row | limit | worst figure | where | source | run |
 |---|---|---|---|---|---|
@@ -23,7 +23,7 @@ Figures from `signoff run signoff/murflash.toml` through `.ci/run` on a clean cl
 | no_missing_code | 0 at every corner | 0 at every corner, at least 3 hits a code | all four | extracted array | CI |
 | dnl | 0.5 LSB | 0.28 LSB | ss_cold sample 1 | extracted array, DC sweep and latch bisection | CI |
 | inl | 0.6 LSB | 0.46 LSB | ff_hot sample 1 | extracted array | CI |
-| sndr | 27 dB min | 29.72 dB (29.72 to 30.66 over the 24 samples) | ss_hot sample 1 | model, parameters from same-corner block runs of each sample, comparator noise an estimate | CI |
+| sndr | 27 dB min | 29.72 dB (29.72 to 30.56 over the 24 samples) | ss_hot sample 1 | model, parameters from same-corner block runs of each sample, comparator noise an estimate | CI |
 | model_thresholds | 0.15 LSB | 0.10 LSB (bins of 0.05 LSB) | tt | model against the clocked converter, extracted array | CI |
 | psr | 40 dB min | 49.8 dB | ss_cold sample 2 | extracted array, AC | CI |
 | wakeup | 100 ns | 43.3 ns | ss_hot | extracted array | CI |
@@ -44,7 +44,7 @@ The design's own rows, held at every corner:
 | row | limit | worst figure | where |
 |---|---|---|---|
 | ramp_code_error | 1 code | 1 | every corner |
-| ramp_inl_fit (best-fit INL at the pins) | 0.3 LSB | 0.364 LSB, missed (tt 0.150, ss_cold 0.292, ff_hot 0.201), each threshold read to within 0.12 LSB | ss_hot |
+| ramp_inl_fit (best-fit INL at the pins) | 0.3 LSB | 0.274 LSB (tt 0.156, ss_hot 0.183, ff_hot 0.191), each threshold read to within 0.12 LSB | ss_cold |
 | wakeup_final_code | 1 code | 0 | every corner |
 | wakeup_stray_codes | 0 codes | 0 | every corner |
 | tha_common_mode | 30 mV | 16.4 mV | ss_cold |
@@ -58,13 +58,13 @@ The design's own rows, held at every corner:
 | bias_tail_current_* (six samples, each corner's own window) | within 10 % | 84.7 to 88.7 uA at tt, 60.4 to 63.8 at ss_cold, 78.0 to 81.4 at ss_hot, 121.7 to 127.1 at ff_hot | each corner |
 | latch_decisions | 0 | 0 | every corner |
 
-ramp_inl_fit missed at ss_hot in that rehearsal because every deck then ran with ngspice's device bypass, which moved the last threshold of the ss_hot ramp. The same ramp without bypass, run outside CI after the rehearsal (`signoff sim signoff/murflash.toml ramp --corner ss_hot`, extracted array), read 0.183 LSB, as in the rehearsal before, and the ss_cold ramp without bypass read 0.274 LSB, so the ramp decks now turn bypass off. `.ci/run` was not repeated after that change, so the ramp figures of tt and ff_hot above are still those read with bypass.
+The ramp decks run without ngspice's device bypass, which moved the last threshold of the ss_hot ramp to a best-fit INL of 0.364 LSB in the rehearsal of 2f26499. At ss_cold the row's margin, 0.026 LSB, is smaller than the ramp's read error of 0.12 LSB, and looser time-step control (trtol 3, outside CI) moved three of its 160 codes at code edges and read 0.307 LSB (doc/notes.md).
 
 The SNDR comes from the error and noise model (murflash/model.py), which the model testbench (murflash/modelbench.py) runs once for every sample and corner. Each run simulates its own seed's DC thresholds (array and second-preamplifier sweep, latch bisection), a short T/H run with the array as its load, the settling of the array and second preamplifiers at the latch decision and .noise of one channel, and the model quantises a coherent 4096-point sine at 139.97 MHz, 0.5 dB below the corner's own full scale, with 1 ps rms jitter. The threshold errors of each sample (mismatch and settling) set most of the loss. At ss_hot sample 1, the worst run, a quantiser with the same end thresholds reads 31.27 dB, its own thresholds alone 29.90 dB, the T/H's gain and distortion alone 31.15 dB, and jitter, the comparator noise (0.43 to 0.52 mV rms at the array over the runs, an estimate from .noise) and the 4kTR ladder noise (under 0.08 mV) each cost under 0.02 dB (`python3 -m murflash.model blocks.json` on that run's block results). At tt without mismatch the testbench checks the model's thresholds against the clocked converter on transistors at 300 MS/s, one input level at a time, and every channel agrees within 0.10 LSB.
 
 The output latches are held reset by the bias's latch_reset line in power-down and until a replica tail unit on nbias carries about 70 % of its final current, so every code reads the power-down code 0 until the first right code. The encoder's reset is asserted at once and released through two flops on clk_dig, so rst_n needs no timing from the chip.
 
-The converter's own full scale, from the end thresholds of the CI ramps (`ramp.full_scale_vpp`), is 1.83 Vpp at tt, 1.68 Vpp at ss_cold, 1.72 Vpp at ss_hot and 1.98 Vpp at ff_hot. The ramp spans 2.10 V in 156 steps and 160 samples are read from it (the first two of each half hold the reset code and are left out), which gives 3.9 samples a code at ss_cold and more elsewhere, so each threshold is read to within 0.12 to 0.13 LSB. The sine peaks at 1.0 V, slightly above full scale at tt, so that every code is reached.
+The converter's own full scale, from the end thresholds of the CI ramps (`ramp.full_scale_vpp`), is 1.83 Vpp at tt, 1.68 Vpp at ss_cold, 1.74 Vpp at ss_hot and 1.98 Vpp at ff_hot. The ramp spans 2.10 V in 156 steps and 160 samples are read from it (the first two of each part hold the reset code and are left out), which gives 3.9 samples a code at ss_cold and more elsewhere, so each threshold is read to within 0.12 to 0.13 LSB. The sine peaks at 1.0 V, slightly above full scale at tt, so that every code is reached.
 
 `make plots` draws the plots below, and the datasheet's, from the last full run. Each title names the corner and sample that it shows.
 
@@ -112,27 +112,27 @@ The 39 units sit in one row at an 11 um pitch, 436 x 41 um with the guard ring. 
 
 ## Testbenches
 
-Each ngspice run is one thread. Every simulation runs with device bypass and the KLU solver and without gmin stepping (signoff/murflash.toml), which ran a 30 ns converter transient three times faster with the same time points and codes. The ramp decks, the model's clocked check and its T/H and settling decks turn bypass off, because it moved the ramp's last threshold at ss_hot and the T/H's fitted terms (the clocked check at tt read the same 0.10 LSB without it, outside CI, for 14 % more CPU), and the model's .noise deck uses the sparse solver, which .noise needs. The minutes below are those of the CI rehearsal of 2f26499 on this machine, taken from the first and last file that signoff wrote in each run's folder (`python3 scripts/bench_minutes.py build/signoff/murflash`), so they are wall minutes under load. The ramp, the sine and the model's clocked check run as two halves side by side, so up to 14 ngspice runs share the 8 cores for the first 25 minutes. The ramp, sine and model commands print the CPU time of their ngspice runs (`cpu_minutes`), which the last column gives for them.
+Each ngspice run is one thread. Every simulation runs with the KLU solver and without gmin stepping, and with device bypass unless its deck turns it off (signoff/murflash.toml): bypass ran a 30 ns converter transient three times faster with the same time points and codes. The ramp decks, the model's clocked check and its T/H and settling decks turn bypass off, because it moved the ramp's last threshold at ss_hot and the T/H's fitted terms (the clocked check at tt read the same 0.10 LSB without it, outside CI, for 14 % more CPU), and the ramp and clocked decks take a hundred source steps to their operating point, as ten left the tt ramp's second part in ngspice's transient operating point (doc/notes.md). The model's .noise deck uses the sparse solver, which .noise needs. Wherever the encoder runs in d_cosim, ngspice sets trtol to 1, as it does beside any XSPICE device, and the converter decks keep that: trtol 3 ran a ramp about 22 % faster but moved codes at code edges. Each converter run holds about 1.3 GB. The minutes below are those of the CI rehearsal of b55a28f on this machine (8 cores of an Intel Xeon at 2.0 GHz, 23 GB), taken from the first and last file that signoff wrote in each run's folder (`python3 scripts/bench_minutes.py build/signoff/murflash`), so they are wall minutes under load. The ramp, the sine and the model's clocked check run as two parts side by side, so up to 13 ngspice runs share the 8 cores for the first 20 minutes. The ramp, sine and model commands print the CPU time of their ngspice runs (`cpu_minutes`), which the last column gives for them; for the other benches it gives the wall minutes.
 
 | testbench | rows | runs | wall minutes a run | CPU minutes |
 |---|---|---|---|---|
-| ramp | ramp_codes_typical, no_missing_code, ramp_code_error, ramp_inl_fit | 4 corners x 2 halves | 24.8 to 28.0 | 110 (25.7 to 28.0 a corner) |
-| model | sndr, sndr_stretch, model_thresholds | 4 corners x 6 samples, and tt without mismatch | 1.7 to 12.0 (12.0 with the clocked check) | 55 (1.3 to 1.8 a sample, 18.1 for the run with the clocked check) |
-| sine | sine_codes_typical | tt, 2 halves | 24.7 to 25.4 | 25 |
-| thresholds | dnl, inl | 4 corners x 6 samples | 1.0 to 1.6 | 30 or less |
-| wakeup | wakeup, wakeup_final_code, wakeup_stray_codes | 4 corners | 5.0 to 5.3 | 21 or less |
-| tha | tha_common_mode, tha_hd3, tha_step_settling, tha_device_voltage | 4 corners | 3.1 to 3.9 | 14 or less |
-| psr | psr | 4 corners x 6 samples | 0.1 to 0.8 | 11 or less |
-| power | power | tt | 5.1 | 5 or less |
-| flow | encoder_setup_slack, encoder_hold_slack, encoder_route | once | 4.1 | 4 |
-| powerdown | powerdown_current | ff_hot | 2.3 | 2 or less |
-| bias | bias_startup_release, bias_startup_ramp, bias_tail_current_* | 4 corners x 7 runs | under 0.1 | 2 |
-| latch, clockgen, lshift | latch_decisions, clock_sampling_order, clock_hold_close, clock_hold_release, lshift_delay_apart | 4, 4 and 2 runs | under 0.2 | 2 |
-| encoder | encoder_bench, encoder_reset | once | 0.5 | 1 |
-| all | | 133 runs | | 282 or less |
-| array_dc (signoff/array.toml) | array_gain, array_edge_error, with DRC, LVS and extraction | 4 corners | | the whole configuration beside the converter's (DRC 52 s, LVS 17 s, extraction 16 s, rows 223 s, planted fault 44 s) |
+| ramp | ramp_codes_typical, no_missing_code, ramp_code_error, ramp_inl_fit | 4 corners x 2 parts | 20.1 to 22.0 | 102 (24.5 to 25.9 a corner) |
+| model | sndr, sndr_stretch, model_thresholds | 4 corners x 6 samples, and tt without mismatch | 1.4 to 9.3 (9.3 with the clocked check) | 43 (1.0 to 1.4 a sample, 14.7 for the run with the clocked check) |
+| sine | sine_codes_typical | tt, 2 parts | 15.8 to 16.2 | 19 |
+| thresholds | dnl, inl | 4 corners x 6 samples | 0.6 to 1.0 | 18 or less |
+| wakeup | wakeup, wakeup_final_code, wakeup_stray_codes | 4 corners | 3.5 to 3.7 | 14 or less |
+| psr | psr | 4 corners x 6 samples | 0.1 to 0.7 | 9 or less |
+| tha | tha_common_mode, tha_hd3, tha_step_settling, tha_device_voltage | 4 corners | 1.5 to 2.4 | 7 or less |
+| flow | encoder_setup_slack, encoder_hold_slack, encoder_route | once | 3.4 | 3 |
+| power | power | tt | 3.3 | 3 or less |
+| powerdown | powerdown_current | ff_hot | 1.2 | 1 or less |
+| bias | bias_startup_release, bias_startup_ramp, bias_tail_current_* | 4 corners x 7 runs | under 0.1 | 1 |
+| latch, clockgen, lshift | latch_decisions, clock_sampling_order, clock_hold_close, clock_hold_release, lshift_delay_apart | 4, 4 and 2 runs | 0.1 or less | under 1 |
+| encoder | encoder_bench, encoder_reset | once | 0.4 | under 1 |
+| all | | 133 runs | | 222 or less |
+| array_dc (signoff/array.toml) | array_gain, array_edge_error, with DRC, LVS and extraction | 4 corners | | the whole configuration beside the converter's (DRC 30 s, LVS 15 s, extraction 14 s, rows 135 s, planted fault 27 s) |
 
-The whole CI rehearsal of 2f26499 took 3519 s (59 minutes) on this machine's 8 cores, against a budget of 50 minutes and an aim of 30, so it missed the budget. The runs of the rows took 2422 s, set by the four ramps and then by the model's clocked check, which starts about 24 minutes in. The three planted faults then took 1011 s, because signoff gives each of them a third of the cores and the T/H fault reruns the 24 model samples two at a time. After that rehearsal the model testbench runs its independent decks side by side wherever half the cores are idle, as in that rerun: a `signoff sim` of two ss_hot samples two at a time took 43 s a sample instead of about 80 s and gave the same SNDR (29.7154 dB). That should bring the fault rerun to about 9 minutes. The ramps, however, now run without bypass (see Results), and in the rehearsal of d52b307, also without bypass, a half took 39 to 42 minutes under load, so CI is expected near 55 minutes, still over the budget. `.ci/run` was not repeated after either change. The budget and the aim are listed in signoff/pending.
+The whole CI rehearsal of b55a28f took 2241 s (37 minutes) on this machine's 8 cores, within the budget of 50 minutes and over the aim of 30. The runs of the rows took 1744 s, set by the four ramps and then by the model's clocked check, and the three planted faults took 425 s, because signoff gives each fault a third of the cores and the T/H fault reruns the 24 model samples two at a time, each with its independent decks side by side. The CI run of the previous submission (ada94ae) stopped at its limit of 120 minutes, because the tt ramp's second part stalled in ngspice's transient operating point (doc/notes.md). The aim is listed in signoff/pending.
 
 ## Ports
 

@@ -78,6 +78,7 @@ Each entry is a failure met while building the first converter, with its cause a
 - **Looser time-step control moved the ramp's end thresholds.** ngspice sets trtol to 1 wherever an XSPICE device is present, and the encoder's bridges are in every converter deck, and the same converter run without the encoder took 40 % less analysis time. With trtol back at 7 (`set xtrtol=7`) the thermometer words of a twelve-sample ramp window at tt came out with bubbles up to two codes from the input. At 3 the words matched those at 1 over that window with 25 % less analysis time, but the full ramp at ss_cold then read 3 of 160 codes one code off, each at a code edge, which moved the full scale from 1.675 to 1.667 Vpp and the best-fit INL from 0.275 to 0.307 LSB (`signoff sim` of both, extracted array, outside CI). The converter decks keep ngspice's trtol of 1.
 - **Four parts of each ramp ran the machine out of memory.** Each converter run holds about 1.3 GB, as the kit's models are expanded for every transistor instance, and with each ramp in four parts the start of a CI rehearsal held 20 ngspice runs and 20 GB of the machine's 23 GB, so the kernel killed three of them within two minutes. The ramps and the sine run as two parts each again (ten converter runs, about 13 GB, at the start), and the model's clocked check, which starts while the ramps still run, as two runs.
 - **CI stopped at its 120-minute limit.** The landing CI of ada94ae ran out of time with the converter's sign-off still running. After device bypass was turned off in the ramp decks, with gmin stepping already left out of every deck, ten source steps no longer found the operating point of the tt ramp's second part, whose input starts at zero, and the transient operating point that ngspice then falls back to had not ended after 33 minutes in the CI rehearsal of ed36148, against a bound of 120 minutes on the ramp. The ramp and clocked decks now take a hundred source steps, which find the point (nbias 0.820 V, as gmin stepping and bypass also give), and the converter benches are bound to 40 or 60 minutes, so a stalled run fails its bench within CI.
+- **Reset codes in the ramp plot.** The plot of the tt ramp joined the parts without leaving out the first samples of each part, which hold the reset code, so a code 0 stood at mid-scale where the second part starts. The plot now leaves them out as the ramp's figures do, and a pytest case holds it.
 
 ## Array layout
 
