@@ -543,7 +543,7 @@ def crossed(state, decision):
 def parts_from_middle(tests, runs=CLOCKED_RUNS):
     """The tests below and above mid-scale, each ordered from mid-scale outward and dealt in turn to runs // 2
     runs, so that every run starts near zero, where the held samples that are still settling from the operating
-    point are least off, and moves about one LSB a sample."""
+    point are least off, and steps outward by half an LSB a sample for two runs, one LSB for four."""
     lower = sorted((test for test in tests if test[1] < 0), key=lambda test: -test[1])
     upper = sorted((test for test in tests if test[1] >= 0), key=lambda test: test[1])
     share = max(runs // 2, 1)
