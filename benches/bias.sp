@@ -18,9 +18,9 @@ Cwreset reset 0 100f
 Vda da 0 0.45
 Vdp dp 0 0.75
 Vdt dt 0 0.45
-XMt dt nbias 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=109
-XMa da nbias 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=77
-XMb dp nbias 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=31
+XMt dt nbias 0 0 sky130_fd_pr__nfet_01v8 w=8 nf=2 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=109
+XMa da nbias 0 0 sky130_fd_pr__nfet_01v8 w=8 nf=2 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=77
+XMb dp nbias 0 0 sky130_fd_pr__nfet_01v8 w=8 nf=2 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=31
 Cwire nbias 0 200f
 
 .save v(nbias) v(vdda) i(vsup) i(vdt) v(xdut.boost) v(reset) v(xdut.rdet)
@@ -71,6 +71,14 @@ print reset_tail_ratio
 meas tran reset_run max v(reset) from=13.3u to=13.4u
 let reset_run_ratio = reset_run/half/2
 print reset_run_ratio
+
+* POWER-DOWN ENTRY
+* reset must be up before the tails have lost a tenth of their current
+meas tran tentry_reset when v(reset)=half rise=1 from=12u
+let tail_down = itail - 0.9*iset
+meas tran tentry_tail when tail_down=0 fall=1 from=12u
+let entry_reset_lead_ps = (tentry_tail - tentry_reset)*1e12
+print entry_reset_lead_ps
 
 * BOOST WIDTH
 meas tran tbon when v(xdut.boost)=0.5 rise=1 from=13u

@@ -30,14 +30,11 @@ cw1 phi1 0 20f
 cw1e phi1e 0 20f
 
 * CLOCK LOADS
-* 31 StrongARM clock inputs (tail nfet and two reset pfets each) and one
-* level shifter input
-xtail 0 clk_latch 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=31
-xreset vdda clk_latch vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=62
-cwl clk_latch 0 200f
+* one level shifter input on clk_dig; the latches are below, on the preamps
 xlsn 0 clk_dig 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlsp vdda clk_dig vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cwd clk_dig 0 5f
+cwl clk_latch 0 200f
 
 * INPUT
 * Differential levels in units of the full scale: -1 through the warm-up, then
@@ -127,6 +124,74 @@ xpre29 op29 on29 p2p29 p2n29 nbias vdda 0 preamp2
 xpre30 op30 on30 p2p30 p2n30 nbias vdda 0 preamp2
 xpre31 op31 on31 p2p31 p2n31 nbias vdda 0 preamp2
 
+* LATCHES
+* the converter's latches and level shifters, so clk_latch carries its real
+* load and the decisions can be timed against the next track
+vddd vddd 0 {vdd}
+cwreset reset 0 100f
+xlat1 p2p1 p2n1 clk_latch reset q1 vdda 0 latch
+xls1 q1 t1 vdda vddd 0 lshift
+xlat2 p2p2 p2n2 clk_latch reset q2 vdda 0 latch
+xls2 q2 t2 vdda vddd 0 lshift
+xlat3 p2p3 p2n3 clk_latch reset q3 vdda 0 latch
+xls3 q3 t3 vdda vddd 0 lshift
+xlat4 p2p4 p2n4 clk_latch reset q4 vdda 0 latch
+xls4 q4 t4 vdda vddd 0 lshift
+xlat5 p2p5 p2n5 clk_latch reset q5 vdda 0 latch
+xls5 q5 t5 vdda vddd 0 lshift
+xlat6 p2p6 p2n6 clk_latch reset q6 vdda 0 latch
+xls6 q6 t6 vdda vddd 0 lshift
+xlat7 p2p7 p2n7 clk_latch reset q7 vdda 0 latch
+xls7 q7 t7 vdda vddd 0 lshift
+xlat8 p2p8 p2n8 clk_latch reset q8 vdda 0 latch
+xls8 q8 t8 vdda vddd 0 lshift
+xlat9 p2p9 p2n9 clk_latch reset q9 vdda 0 latch
+xls9 q9 t9 vdda vddd 0 lshift
+xlat10 p2p10 p2n10 clk_latch reset q10 vdda 0 latch
+xls10 q10 t10 vdda vddd 0 lshift
+xlat11 p2p11 p2n11 clk_latch reset q11 vdda 0 latch
+xls11 q11 t11 vdda vddd 0 lshift
+xlat12 p2p12 p2n12 clk_latch reset q12 vdda 0 latch
+xls12 q12 t12 vdda vddd 0 lshift
+xlat13 p2p13 p2n13 clk_latch reset q13 vdda 0 latch
+xls13 q13 t13 vdda vddd 0 lshift
+xlat14 p2p14 p2n14 clk_latch reset q14 vdda 0 latch
+xls14 q14 t14 vdda vddd 0 lshift
+xlat15 p2p15 p2n15 clk_latch reset q15 vdda 0 latch
+xls15 q15 t15 vdda vddd 0 lshift
+xlat16 p2p16 p2n16 clk_latch reset q16 vdda 0 latch
+xls16 q16 t16 vdda vddd 0 lshift
+xlat17 p2p17 p2n17 clk_latch reset q17 vdda 0 latch
+xls17 q17 t17 vdda vddd 0 lshift
+xlat18 p2p18 p2n18 clk_latch reset q18 vdda 0 latch
+xls18 q18 t18 vdda vddd 0 lshift
+xlat19 p2p19 p2n19 clk_latch reset q19 vdda 0 latch
+xls19 q19 t19 vdda vddd 0 lshift
+xlat20 p2p20 p2n20 clk_latch reset q20 vdda 0 latch
+xls20 q20 t20 vdda vddd 0 lshift
+xlat21 p2p21 p2n21 clk_latch reset q21 vdda 0 latch
+xls21 q21 t21 vdda vddd 0 lshift
+xlat22 p2p22 p2n22 clk_latch reset q22 vdda 0 latch
+xls22 q22 t22 vdda vddd 0 lshift
+xlat23 p2p23 p2n23 clk_latch reset q23 vdda 0 latch
+xls23 q23 t23 vdda vddd 0 lshift
+xlat24 p2p24 p2n24 clk_latch reset q24 vdda 0 latch
+xls24 q24 t24 vdda vddd 0 lshift
+xlat25 p2p25 p2n25 clk_latch reset q25 vdda 0 latch
+xls25 q25 t25 vdda vddd 0 lshift
+xlat26 p2p26 p2n26 clk_latch reset q26 vdda 0 latch
+xls26 q26 t26 vdda vddd 0 lshift
+xlat27 p2p27 p2n27 clk_latch reset q27 vdda 0 latch
+xls27 q27 t27 vdda vddd 0 lshift
+xlat28 p2p28 p2n28 clk_latch reset q28 vdda 0 latch
+xls28 q28 t28 vdda vddd 0 lshift
+xlat29 p2p29 p2n29 clk_latch reset q29 vdda 0 latch
+xls29 q29 t29 vdda vddd 0 lshift
+xlat30 p2p30 p2n30 clk_latch reset q30 vdda 0 latch
+xls30 q30 t30 vdda vddd 0 lshift
+xlat31 p2p31 p2n31 clk_latch reset q31 vdda 0 latch
+xls31 q31 t31 vdda vddd 0 lshift
+
 .csparam tclk={tclk}
 .csparam fullscale={fullscale}
 .csparam nsine={nsine}
@@ -145,6 +210,7 @@ save clk clk_latch vhp vhn sp sn vcm nbias
 + xtha.d1 xtha.g2n xtha.d3 xtha.g2p xtha.tp xtha.tn
 + xtha.xsp.g xtha.xsp.top xtha.xsp.bot xtha.xsp.x xtha.xsp.off xtha.xsp.m
 + xtha.xsn.g xtha.xsn.top xtha.xsn.bot xtha.xsn.x xtha.xsn.off xtha.xsn.m
+save p2p1 p2n1 q1 p2p2 p2n2 q2 p2p3 p2n3 q3 p2p4 p2n4 q4 p2p5 p2n5 q5 p2p6 p2n6 q6 p2p7 p2n7 q7 p2p8 p2n8 q8 p2p9 p2n9 q9 p2p10 p2n10 q10 p2p11 p2n11 q11 p2p12 p2n12 q12 p2p13 p2n13 q13 p2p14 p2n14 q14 p2p15 p2n15 q15 p2p16 p2n16 q16 p2p17 p2n17 q17 p2p18 p2n18 q18 p2p19 p2n19 q19 p2p20 p2n20 q20 p2p21 p2n21 q21 p2p22 p2n22 q22 p2p23 p2n23 q23 p2p24 p2n24 q24 p2p25 p2n25 q25 p2p26 p2n26 q26 p2p27 p2n27 q27 p2p28 p2n28 q28 p2p29 p2n29 q29 p2p30 p2n30 q30 p2p31 p2n31 q31
 tran 20p $&tstop 0 50p
 
 * WAVEFORMS, NODE VOLTAGES AND PLAN FOR murflash.tha
@@ -156,6 +222,9 @@ wrdata tha_nodes.txt v(vinp) v(vinn) v(vcm) v(phi1) v(phi1e) v(vhp) v(vhn) v(vdd
 + v(xtha.d1) v(xtha.g2n) v(xtha.d3) v(xtha.g2p) v(xtha.tp) v(xtha.tn)
 + v(xtha.xsp.g) v(xtha.xsp.top) v(xtha.xsp.bot) v(xtha.xsp.x) v(xtha.xsp.off) v(xtha.xsp.m)
 + v(xtha.xsn.g) v(xtha.xsn.top) v(xtha.xsn.bot) v(xtha.xsn.x) v(xtha.xsn.off) v(xtha.xsn.m)
+unset wr_vecnames
+wrdata tha_latches.txt v(clk_latch) v(p2p1) v(p2n1) v(q1) v(p2p2) v(p2n2) v(q2) v(p2p3) v(p2n3) v(q3) v(p2p4) v(p2n4) v(q4) v(p2p5) v(p2n5) v(q5) v(p2p6) v(p2n6) v(q6) v(p2p7) v(p2n7) v(q7) v(p2p8) v(p2n8) v(q8) v(p2p9) v(p2n9) v(q9) v(p2p10) v(p2n10) v(q10) v(p2p11) v(p2n11) v(q11) v(p2p12) v(p2n12) v(q12) v(p2p13) v(p2n13) v(q13) v(p2p14) v(p2n14) v(q14) v(p2p15) v(p2n15) v(q15) v(p2p16) v(p2n16) v(q16) v(p2p17) v(p2n17) v(q17) v(p2p18) v(p2n18) v(q18) v(p2p19) v(p2n19) v(q19) v(p2p20) v(p2n20) v(q20) v(p2p21) v(p2n21) v(q21) v(p2p22) v(p2n22) v(q22) v(p2p23) v(p2n23) v(q23) v(p2p24) v(p2n24) v(q24) v(p2p25) v(p2n25) v(q25) v(p2p26) v(p2n26) v(q26) v(p2p27) v(p2n27) v(q27) v(p2p28) v(p2n28) v(q28) v(p2p29) v(p2n29) v(q29) v(p2p30) v(p2n30) v(q30) v(p2p31) v(p2n31) v(q31)
+set wr_vecnames
 wrdata tha_plan.txt tclk fullscale warmup levels cycles jsine nsine sinebin
 rusage totaltime
 .endc

@@ -1,6 +1,9 @@
-wakeup: whole converter, DC input, power-down released
+wakeup: whole converter, DC input, power-down released and entered again with the clock running
 .param vdd=1.8 vddd=1.8
-.param period=3.3333n release=10n vid=0.2 stop={release+75n}
+.param period=3.3333n release=10n vid=0.2
+* pd rises again 0.6 ns before a rising clock edge, so the tails start to fall
+* as clk_latch rises, the phase where a late reset lets the latches decide
+.param entry={24*period-0.6n} stop={entry+20n}
 
 .include $ROOT/cells/adc.spice
 .include $ROOT/benches/encoder.inc
@@ -11,7 +14,7 @@ Vddd vddd 0 {vddd}
 Vcm vcm 0 1.25
 Vrefh vrefh 0 1.5625
 Vrefl vrefl 0 0.9375
-Vpd pd 0 PWL(0 {vddd} {release} {vddd} {release+50p} 0)
+Vpd pd 0 PWL(0 {vddd} {release} {vddd} {release+50p} 0 {entry} 0 {entry+50p} {vddd})
 Vrst rst_n 0 PWL(0 0 2n 0 2.05n {vddd})
 
 * CLOCK, 50 OHM SOURCE

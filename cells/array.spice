@@ -4,14 +4,14 @@
 * outputs settle from the zero input of track before the latch decides
 .subckt pa1unit vhp vhn tp tn op on nbias vdda vss
 * pair A: vhp against the p tap
-XA1 on vhp sa vss sky130_fd_pr__nfet_01v8 w=15 l=0.65 ad=4.35 as=4.35 pd=30.58 ps=30.58  $ 9.75 um2 for 1.5 mV after averaging
-XA2 op tp sa vss sky130_fd_pr__nfet_01v8 w=15 l=0.65 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XTA sa nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ two tail units, 80 uA
+XA1 on vhp sa vss sky130_fd_pr__nfet_01v8 w=15 nf=4 l=0.65 ad=2.175 as=2.175 pd=16.16 ps=16.16  $ 9.75 um2 for 1.5 mV after averaging
+XA2 op tp sa vss sky130_fd_pr__nfet_01v8 w=15 nf=4 l=0.65 ad=2.175 as=2.175 pd=16.16 ps=16.16
+XTA sa nbias vss vss sky130_fd_pr__nfet_01v8 w=8 nf=2 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ two tail units of one 4 um finger each, 80 uA
 
 * pair B: vhn against the n tap, crossed into the loads
-XB1 op vhn sb vss sky130_fd_pr__nfet_01v8 w=15 l=0.65 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XB2 on tn sb vss sky130_fd_pr__nfet_01v8 w=15 l=0.65 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XTB sb nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XB1 op vhn sb vss sky130_fd_pr__nfet_01v8 w=15 nf=4 l=0.65 ad=2.175 as=2.175 pd=16.16 ps=16.16
+XB2 on tn sb vss sky130_fd_pr__nfet_01v8 w=15 nf=4 l=0.65 ad=2.175 as=2.175 pd=16.16 ps=16.16
+XTB sb nbias vss vss sky130_fd_pr__nfet_01v8 w=8 nf=2 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * loads R0
 XR0P vdda op vss sky130_fd_pr__res_high_po w=0.69 l=5.85  $ 3 kohm: A1 near 2 after averaging, 0.24 V drop, 0.2 ns with its load

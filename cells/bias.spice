@@ -1,8 +1,8 @@
 .subckt bias pd nbias reset vdda vss
 
 * POWER-DOWN CONTROL
-XMpdn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
-XMpdp pdb pd vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum inverter
+XMpdn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the reset NAND on entry
+XMpdp pdb pd vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the reset NAND on entry
 
 * BOOST PULSE
 XRdel pdb slow vss sky130_fd_pr__res_high_po w=0.35 l=140 $ about 150 kohm, so the boost lasts 10 to 20 ns
@@ -31,13 +31,21 @@ XMs4 kick pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd
 XCs kick vdda sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ lifts kick with a supply ramp
 
 * POWER-DOWN SWITCHES
-XMq1 pgate pdb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens the loop
-XMq2 ngate pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens the loop
-XMq3 nbias pd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ empties 2 pF of tail gates in a few ns
+* The switches take pd three slow inverters after pdb, so that on entry the
+* latch reset is up before the tails start to fall.
+XMe1n pdm pdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, entry delay
+XMe1p pdm pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ long, entry delay
+XMe2n pdmb pdm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, entry delay
+XMe2p pdmb pdm vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ long, entry delay
+XMe3n pdlate pdmb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the two switch gates
+XMe3p pdlate pdmb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the two switch gates
+XMq1 pgate pdmb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens the loop
+XMq2 ngate pdlate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens the loop
+XMq3 nbias pdlate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ empties 2 pF of tail gates in a few ns
 
 * NBIAS OUTPUT
 XMp3 nbias pgate vdda vdda sky130_fd_pr__pfet_01v8 w=72 l=1.2 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ two XMp2 units
-XMn3 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ four tail units, 8 um2 against the mean tail
+XMn3 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=16 nf=4 l=0.5 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ four tail units in 4 um fingers, as the tails are drawn
 
 * BOOST SLICES
 XMb1 bsw ngate vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ a quarter of the core branch, L of XMn1
@@ -54,12 +62,16 @@ XMn5 bsrc boost vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=3
 * replica tail unit on nbias works against a pgate mirror of about 0.7 of its
 * final current, so reset falls once the tails carry about 70 % of theirs at
 * every corner. In power-down XMr3 holds rdet high with both mirrors off.
+* pd also sets reset directly, so that on entry the latches are reset before
+* XMq3 pulls the tails down.
 XMr1 rdet pgate vdda vdda sky130_fd_pr__pfet_01v8 w=11.5 l=1.2 ad=3.34 as=3.34 pd=23.58 ps=23.58 $ 0.69 to 0.76 of the replica's final current over corners
 XMr2 rdet nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one tail unit; a half unit tracked the mirror 20 % worse over corners
 XMr3 rdet pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 XMr4 ready rdet vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, rdet moves slowly
 XMr5 ready rdet vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ long, rdet moves slowly
-XMr6 reset ready vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 31 latch pd inputs and 100 fF of wire
+XMr6 reset ready rmid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NAND with pdb, series pair at twice the inverter
+XMr8 rmid pdb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NAND with pdb, series pair at twice the inverter
 XMr7 reset ready vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 31 latch pd inputs and 100 fF of wire
+XMr9 reset pdb vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ entry path, up within 0.2 ns of pd
 
 .ends bias

@@ -282,23 +282,46 @@ def post_ramp(folder):
     return ramp_figures(inputs, codes)
 
 
+def entry_glitches(read_times, codes, entry, awake_code, asleep_code, tolerance=1):
+    """Codes read after power-down entry that are neither the power-down code nor within tolerance of the code before it."""
+    read_times, codes = np.asarray(read_times, float), np.asarray(codes)
+    after = codes[read_times > entry]
+    if after.size < LATENCY + 2:
+        raise MeasureError("too few codes after the power-down entry")
+    if after[-1] != asleep_code:
+        raise MeasureError(f"the last code after the entry is {after[-1]}, not the power-down code {asleep_code}")
+    stray = (after != asleep_code) & (np.abs(after - awake_code) > tolerance)
+    return int(stray.sum())
+
+
 def post_wakeup(folder):
     time, columns = read_table(folder / "codes.txt", CODE_COLUMNS + ["pd"])
-    release = crossings(time, columns["pd"], float(np.max(columns["pd"])) / 2, rising=False)
-    if release.size != 1:
-        raise MeasureError(f"pd fell {release.size} times, not once")
+    pd_level = float(np.max(columns["pd"])) / 2
+    release = crossings(time, columns["pd"], pd_level, rising=False)
+    entry = crossings(time, columns["pd"], pd_level, rising=True)
+    if release.size != 1 or entry.size > 1 or (entry.size and entry[0] < release[0]):
+        raise MeasureError(f"pd fell {release.size} times and rose {entry.size} times, not once each in that order")
     inputs, codes, read = sampled_codes(time, columns, float(np.max(columns["clk"])))
     sampled = read - (LATENCY + 0.5) * float(np.median(np.diff(read)))
     asleep = powerdown_code(sampled, codes, release[0])
-    expected = ideal_code(float(np.median(inputs)))
-    final_error = abs(int(codes[-1]) - expected)
+
+    # wake-up: the samples decided before any entry. A sample taken less than
+    # a period before the entry is decided after it and reads the power-down code.
+    period = float(np.median(np.diff(read)))
+    awake = sampled < entry[0] - period if entry.size else np.ones(codes.size, dtype=bool)
+    wake_read, wake_codes = read[awake], codes[awake]
+    expected = ideal_code(float(np.median(inputs[awake])))
+    final_error = abs(int(wake_codes[-1]) - expected)
     # A converter that never wakes shows its power-down code for ever and settles at once.
-    if final_error > 1 or int(codes[-1]) == asleep:
-        raise MeasureError(f"final code {codes[-1]} against {expected} for the input and {asleep} in power-down: "
+    if final_error > 1 or int(wake_codes[-1]) == asleep:
+        raise MeasureError(f"final code {wake_codes[-1]} against {expected} for the input and {asleep} in power-down: "
                            "the converter did not wake")
-    return {"wake_ns": wake_time(read, codes, release[0]) * 1e9, "final_code": int(codes[-1]),
-            "final_code_error": final_error, "powerdown_code": asleep,
-            "stray_codes": wake_glitches(read, codes, release[0], asleep)}, None
+    figures = {"wake_ns": wake_time(wake_read, wake_codes, release[0]) * 1e9, "final_code": int(wake_codes[-1]),
+               "final_code_error": final_error, "powerdown_code": asleep,
+               "stray_codes": wake_glitches(wake_read, wake_codes, release[0], asleep)}
+    if entry.size:
+        figures["entry_codes"] = entry_glitches(read, codes, entry[0], int(wake_codes[-1]), asleep)
+    return figures, None
 
 
 def simulation_failures(log):

@@ -121,9 +121,23 @@ def clocked_thresholds(blocks):
     return blocks["thresholds_v"] + blocks["settling_v"]
 
 
-def full_scale(thresholds, gain):
-    """DC full scale at the pins, V peak to peak: the span of the end thresholds over 30 codes, stretched to 32."""
-    return (thresholds[-1] - thresholds[0]) * CODES / (CHANNELS - 1) / gain
+def dc_input(level, tha):
+    """The DC level at the pins whose held value is level, through the model's own DC transfer
+    G (u + c3 u^3) / (1 - mu), the real root nearest the linear answer."""
+    scale = tha["gain"] / (1 - tha["memory"])
+    linear = level / scale
+    c3 = tha["c3_per_v2"]
+    if c3 == 0:
+        return linear
+    roots = np.roots([c3, 0.0, 1.0, -linear])
+    real = roots[np.abs(roots.imag) < 1e-9].real
+    return float(real[np.argmin(np.abs(real - linear))])
+
+
+def full_scale(thresholds, tha):
+    """DC full scale at the pins, V peak to peak: the end thresholds referred to the pins through the
+    DC transfer, 30 codes apart, stretched to 32."""
+    return (dc_input(thresholds[-1], tha) - dc_input(thresholds[0], tha)) * CODES / (CHANNELS - 1)
 
 
 def input_amplitude(fullscale, level_db=LEVEL_DB):
@@ -240,7 +254,7 @@ def evaluate(blocks, level_db=LEVEL_DB, jitter=JITTER):
     thresholds = clocked_thresholds(blocks)
     tha = blocks["tha"]
     noise = blocks["noise"]
-    fullscale = full_scale(thresholds, tha["gain"])
+    fullscale = full_scale(thresholds, tha)
     amplitude = input_amplitude(fullscale, level_db)
 
     codes = convert(amplitude, thresholds, tha, jitter, noise["comparator_v"], noise["ladder_v"], seed)

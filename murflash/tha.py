@@ -6,12 +6,14 @@ from pathlib import Path
 
 import numpy as np
 
-from murflash import spectrum
+from murflash import clocks, spectrum
+from murflash.measure import MeasureError
 
 LSB = 0.03125               # array LSB, V
 WAVE = "tha_wave.txt"
 NODES = "tha_nodes.txt"
 PLAN = "tha_plan.txt"
+LATCHES = "tha_latches.txt"
 NETLIST = "cells.spice"
 WAVE_COLUMNS = ("v(clk)", "v(clk_latch)", "v(vhp)", "v(vhn)", "v(sp)", "v(sn)", "v(vcm)")
 PLAN_KEYS = ("tclk", "fullscale", "warmup", "levels", "cycles", "jsine", "nsine", "sinebin")
@@ -296,7 +298,8 @@ def main():
         time, wave = read_wave(Path(folder) / WAVE)
         result = figures(held_samples(time, wave, plan["tclk"]), plan)
         result["device_v_max"], (device, pair) = stress(folder, plan)
-    except (ThaError, spectrum.SpectrumError) as error:
+        result |= clocks.latch_figures(Path(folder) / LATCHES)
+    except (ThaError, spectrum.SpectrumError, MeasureError) as error:
         print(f"tha: {error}", file=sys.stderr)
         return 1
     print(f"tha: largest device voltage on {device}, {pair}", file=sys.stderr)

@@ -114,7 +114,7 @@ def test_crossings_direction():
     assert measure.crossings(time, signal, 0.5, rising=False).size == 0
 
 
-def write_codes(path, inputs, codes, period=1e-9, pd=None):
+def write_codes(path, inputs, codes, period=1e-9, pd=None, entry=np.inf):
     rows = []
     steps = 20
     for n in range(len(inputs) + measure.LATENCY + 2):
@@ -125,7 +125,7 @@ def write_codes(path, inputs, codes, period=1e-9, pd=None):
             shown = codes[min(sample, len(codes) - 1)] if sample >= 0 else 0
             vid = inputs[min(n, len(inputs) - 1)]
             bits = [1.8 * ((shown >> b) & 1) for b in range(5)]
-            rows.append([t, clk, vid, 1.8, *bits] + ([] if pd is None else [1.8 * (t < pd)]))
+            rows.append([t, clk, vid, 1.8, *bits] + ([] if pd is None else [1.8 * (t < pd or t >= entry)]))
     np.savetxt(path, rows)
 
 
@@ -221,6 +221,56 @@ def test_wakeup_post_counts_one_full_scale_code(tmp_path):
     figures, _ = measure.post_wakeup(tmp_path)
     assert figures["stray_codes"] == 1
     assert figures["powerdown_code"] == 0
+
+
+def entry_record(tmp_path, stray=None):
+    """Asleep for 15 samples, awake at the ideal code, and asleep again from sample 34, the first after the entry."""
+    inputs = np.full(40, 0.2)
+    codes = np.full(40, measure.ideal_code(0.2))
+    codes[:15] = 0
+    codes[34:] = 0
+    if stray is not None:
+        codes[stray] = 31
+    write_codes(tmp_path / "codes.txt", inputs, codes, pd=10.2e-9, entry=33.7e-9)
+    return measure.post_wakeup(tmp_path)[0]
+
+
+def test_wakeup_post_reads_a_clean_entry(tmp_path):
+    figures = entry_record(tmp_path)
+    assert figures["entry_codes"] == 0
+    assert figures["stray_codes"] == 0
+    assert figures["final_code_error"] == 0
+    assert 3 < figures["wake_ns"] < 9
+
+
+def test_wakeup_post_counts_one_full_scale_code_after_the_entry(tmp_path):
+    figures = entry_record(tmp_path, stray=36)
+    assert figures["entry_codes"] == 1
+    assert figures["stray_codes"] == 0
+
+
+def test_wakeup_post_has_no_entry_figure_without_an_entry(tmp_path):
+    inputs = np.full(40, 0.2)
+    codes = np.full(40, measure.ideal_code(0.2))
+    codes[:15] = 0
+    write_codes(tmp_path / "codes.txt", inputs, codes, pd=10.2e-9)
+    assert "entry_codes" not in measure.post_wakeup(tmp_path)[0]
+
+
+def test_entry_glitches_keep_the_awake_code_and_need_the_powerdown_code():
+    times = np.arange(12) * 1.0
+    codes = np.array([19] * 6 + [18, 0, 0, 0, 0, 0])
+    assert measure.entry_glitches(times, codes, entry=4.5, awake_code=19, asleep_code=0) == 0
+    codes[8] = 31
+    assert measure.entry_glitches(times, codes, entry=4.5, awake_code=19, asleep_code=0) == 1
+    codes[5] = 5
+    assert measure.entry_glitches(times, codes, entry=4.5, awake_code=19, asleep_code=0) == 2
+    assert measure.entry_glitches(times, codes, entry=6.5, awake_code=19, asleep_code=0) == 1
+    codes[-1] = 19
+    with pytest.raises(measure.MeasureError):
+        measure.entry_glitches(times, codes, entry=4.5, awake_code=19, asleep_code=0)
+    with pytest.raises(measure.MeasureError):
+        measure.entry_glitches(times, np.zeros(12, dtype=int), entry=9.5, awake_code=19, asleep_code=0)
 
 
 def test_wake_glitches_skip_powerdown_and_final_codes():

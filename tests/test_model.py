@@ -39,8 +39,20 @@ def clean_sine(amplitude):
 
 def test_full_scale_and_amplitude():
     # ends at -15 and +15 LSB span 30 codes, so 32 codes are 1 V at the array, 2 V at the pins for G = 0.5
-    assert model.full_scale(STEPS * LSB, 0.5) == pytest.approx(2.0)
+    linear = {"gain": 0.5, "c3_per_v2": 0.0, "memory": 0.0}
+    assert model.full_scale(STEPS * LSB, linear) == pytest.approx(2.0)
     assert model.input_amplitude(2.0, -6.0206) == pytest.approx(0.5, rel=1e-4)
+
+
+def test_full_scale_goes_through_the_dc_cubic_and_memory():
+    # compression: the end threshold at +-0.46875 V is reached at u = 1.0 V, where u + c3 u^3 = 0.9375
+    tha = {"gain": 0.5, "c3_per_v2": -0.0625, "memory": 0.0}
+    assert model.dc_input(0.46875, tha) == pytest.approx(1.0)
+    assert model.dc_input(-0.46875, tha) == pytest.approx(-1.0)
+    assert model.full_scale(STEPS * LSB, tha) == pytest.approx(2.0 * 32 / 30)
+    # expansion lowers it, and memory of a DC level raises the held value by 1 / (1 - mu)
+    assert model.full_scale(STEPS * LSB, tha | {"c3_per_v2": 0.0625}) < 2.0
+    assert model.full_scale(STEPS * LSB, tha | {"c3_per_v2": 0.0, "memory": 0.1}) == pytest.approx(1.8)
 
 
 def test_ideal_quantiser_at_full_scale():

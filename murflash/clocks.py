@@ -1,0 +1,109 @@
+"""Hold-switch timing against the bottom-plate switches, at the gate levels where each device switches."""
+
+import sys
+
+import numpy as np
+
+from murflash.measure import MeasureError, _folder, crossings, read_table
+
+COLUMNS = ["clk", "gb", "g2n", "g2p", "bottom_off", "hold_n_on", "hold_p_on"]
+SETTLE_CYCLES = 3           # sampling edges skipped while the clock generator starts
+
+
+def level_crossing(time, signal, level, rising, start):
+    """First time after start at which signal crosses the level waveform in one direction."""
+    after = time >= start
+    found = crossings(time[after], signal[after] - level[after], 0.0, rising)
+    if not found.size:
+        raise MeasureError(f"no {'rising' if rising else 'falling'} crossing after {start * 1e9:.3f} ns")
+    return float(found[0])
+
+
+def hold_after_bottom(time, columns):
+    """For each sampling edge, the time from the bottom-plate switches turning off to the hold switch turning on.
+
+    The bottom-plate pfets are off once gb rises above vcm less their threshold
+    (bottom_off), and the hold switch conducts once g2n rises above the top
+    plates plus the lvt nfet's threshold (hold_n_on) or g2p falls below the top
+    plates less the lvt pfet's threshold (hold_p_on), whichever comes first.
+    """
+    high = float(np.max(columns["clk"]))
+    edges = crossings(time, columns["clk"], high / 2, rising=False)[SETTLE_CYCLES:]
+    if edges.size < 1:
+        raise MeasureError("no sampling edge of clk after the clock generator has started")
+    period = float(np.median(np.diff(crossings(time, columns["clk"], high / 2, rising=False))))
+    margins = []
+    for edge in edges:
+        if edge + period / 2 > time[-1]:
+            break
+        start = edge - period / 4
+        bottom_off = level_crossing(time, columns["gb"], columns["bottom_off"], True, start)
+        hold_on = min(level_crossing(time, columns["g2n"], columns["hold_n_on"], True, start),
+                      level_crossing(time, columns["g2p"], columns["hold_p_on"], False, start))
+        margins.append(hold_on - bottom_off)
+    if not margins:
+        raise MeasureError("no whole hold after the clock generator has started")
+    return np.array(margins)
+
+
+# LATCH DECISION AGAINST THE NEXT TRACK
+SMALLEST_INPUT = 10e-3      # latch input counted, about three times the comparator noise there
+DISTURBANCE = 5e-3          # input movement that marks the track disturbance, half the smallest input
+CHANNELS = 31
+
+
+def latch_margins(time, clk_latch, inputs, outputs, smallest=SMALLEST_INPUT, disturbance=DISTURBANCE):
+    """Time from each decision reaching q to the next track's disturbance reaching the latch input.
+
+    For every rising edge of clk_latch and every channel whose output q changes
+    in that cycle with an input of at least smallest, the decision is taken as
+    q crossing half VDDA, and the disturbance as the first time the latch's
+    input difference has moved by disturbance from its value at the edge.
+    """
+    high = float(np.max(clk_latch))
+    edges = crossings(time, clk_latch, high / 2, rising=True)
+    if edges.size < 2:
+        raise MeasureError(f"clk_latch rose {edges.size} times")
+    period = float(np.median(np.diff(edges)))
+    margins = []
+    for held, q in zip(inputs, outputs):
+        for edge in edges:
+            if edge + period > time[-1]:
+                break
+            start = np.interp(edge, time, held)
+            if abs(start) < smallest:
+                continue
+            window = (time > edge) & (time < edge + period)
+            changes = np.concatenate([crossings(time[window], q[window], high / 2, rising) for rising in (True, False)])
+            if not changes.size:
+                continue
+            moved = crossings(time[window], np.abs(held[window] - start), disturbance, rising=True)
+            if not moved.size:
+                raise MeasureError(f"the latch input did not move by {disturbance * 1e3:g} mV in the cycle after {edge * 1e9:.3f} ns")
+            margins.append(moved[0] - changes.min())
+    if not margins:
+        raise MeasureError("no latch changed its decision on an input that counts")
+    return np.array(margins)
+
+
+def latch_figures(path):
+    names = ["clk_latch"] + [f"{side}{k}" for k in range(1, CHANNELS + 1) for side in ("inp", "inn", "q")]
+    time, columns = read_table(path, names)
+    inputs = [columns[f"inp{k}"] - columns[f"inn{k}"] for k in range(1, CHANNELS + 1)]
+    outputs = [columns[f"q{k}"] for k in range(1, CHANNELS + 1)]
+    margins = latch_margins(time, columns["clk_latch"], inputs, outputs)
+    return {"latch_margin_ps": float(margins.min()) * 1e12, "latch_decisions_timed": margins.size}
+
+
+def main():
+    time, columns = read_table(_folder() / "clock_switches.txt", COLUMNS)
+    for margin in hold_after_bottom(time, columns):
+        print(f"hold_after_bottom_ps = {margin * 1e12:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        print(f"clocks: {error}", file=sys.stderr)
+        sys.exit(1)
