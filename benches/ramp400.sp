@@ -33,12 +33,15 @@ Rinn inn vinn 50
 
 .tran 100p {stop}
 
+* The input is read at the sources, ahead of the 50 ohm resistors. At the pins the
+* track start's kickback has not died away by the sampling edge at the slow corners,
+* so the pins read up to 3 % below the level that the converter settles to.
 .control
 set num_threads=1
 set wr_singlescale
-save clk vinp vinn vddd code0 code1 code2 code3 code4 clk_dig xadc.phi1e xadc.clk_latch t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30
+save clk inp inn vddd code0 code1 code2 code3 code4 clk_dig xadc.phi1e xadc.clk_latch t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30
 run
-wrdata codes.txt v(clk) v(vinp)-v(vinn) v(vddd) v(code0) v(code1) v(code2) v(code3) v(code4)
+wrdata codes.txt v(clk) v(inp)-v(inn) v(vddd) v(code0) v(code1) v(code2) v(code3) v(code4)
 * clock phases and thermometer lines, for the time the preamps settle and the margin of t at the encoder
 wrdata lines.txt v(clk_dig) v(xadc.phi1e) v(xadc.clk_latch) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(t16) v(t17) v(t18) v(t19) v(t20) v(t21) v(t22) v(t23) v(t24) v(t25) v(t26) v(t27) v(t28) v(t29) v(t30)
 rusage totaltime

@@ -32,12 +32,15 @@ Rinn inn vinn 50
 
 .tran 100p {stop}
 
+* The input is read at the sources, ahead of the 50 ohm resistors. At the pins the
+* track start's kickback has not died away by the sampling edge at the slow corners,
+* so the pins read up to 3 % below the level that the converter settles to.
 .control
 set num_threads=1
 set wr_singlescale
-save clk vinp vinn vddd code0 code1 code2 code3 code4
+save clk inp inn vddd code0 code1 code2 code3 code4
 run
-wrdata codes.txt v(clk) v(vinp)-v(vinn) v(vddd) v(code0) v(code1) v(code2) v(code3) v(code4)
+wrdata codes.txt v(clk) v(inp)-v(inn) v(vddd) v(code0) v(code1) v(code2) v(code3) v(code4)
 rusage totaltime
 .endc
 .end

@@ -48,17 +48,18 @@ def hold_after_bottom(time, columns):
 
 # LATCH DECISION AGAINST THE NEXT TRACK
 SMALLEST_INPUT = 10e-3      # latch input counted, about three times the comparator noise there
-DISTURBANCE = 5e-3          # input movement that marks the track disturbance, half the smallest input
 CHANNELS = 31
 
 
-def latch_margins(time, clk_latch, inputs, outputs, smallest=SMALLEST_INPUT, disturbance=DISTURBANCE):
-    """Time from each decision reaching q to the next track's disturbance reaching the latch input.
+def latch_margins(time, clk_latch, inputs, outputs, smallest=SMALLEST_INPUT):
+    """Time from each decision reaching q to the next track reversing the latch's input.
 
     For every rising edge of clk_latch and every channel whose output q changes
     in that cycle with an input of at least smallest, the decision is taken as
-    q crossing half VDDA, and the disturbance as the first time the latch's
-    input difference has moved by disturbance from its value at the edge.
+    q crossing half VDDA, and the track's arrival as the input difference
+    crossing zero. The clock and regeneration kick the input by a few mV, which
+    moves it but does not reverse it, and a channel whose input the next track
+    leaves on the same side is not at risk.
     """
     high = float(np.max(clk_latch))
     edges = crossings(time, clk_latch, high / 2, rising=True)
@@ -77,12 +78,11 @@ def latch_margins(time, clk_latch, inputs, outputs, smallest=SMALLEST_INPUT, dis
             changes = np.concatenate([crossings(time[window], q[window], high / 2, rising) for rising in (True, False)])
             if not changes.size:
                 continue
-            moved = crossings(time[window], np.abs(held[window] - start), disturbance, rising=True)
-            if not moved.size:
-                raise MeasureError(f"the latch input did not move by {disturbance * 1e3:g} mV in the cycle after {edge * 1e9:.3f} ns")
-            margins.append(moved[0] - changes.min())
+            reversed_at = crossings(time[window], held[window] * np.sign(start), 0.0, rising=False)
+            if reversed_at.size:
+                margins.append(reversed_at[0] - changes.min())
     if not margins:
-        raise MeasureError("no latch changed its decision on an input that counts")
+        raise MeasureError("no latch changed its decision on an input that counts and then saw it reversed")
     return np.array(margins)
 
 

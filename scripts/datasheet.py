@@ -17,7 +17,7 @@ RATE = 300e6
 TAILS = {"array": 2 * 39, "preamp2": 31}    # two tails in each array unit, one in each second preamplifier
 MODEL_BENCH = "model"
 LOGIC_SOURCES = {"encoder": "RTL", "flow": "routed netlist"}
-EXTRACTED = re.compile(r"^\* array, extracted by", re.M)
+EXTRACTED = re.compile(r"^\* (\w+), extracted by", re.M)
 PRINTED = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
 
 # Lin, Chang and Liu, "A 5-bit 4.2-GS/s Flash ADC in 0.13-um CMOS Process", Sect. 6 and Table 2, at 3.2 GS/s
@@ -153,8 +153,9 @@ def source(bench, folder):
         raise DatasheetError(f"{cells} is missing")
     text = cells.read_text(errors="replace")
     # signoff calls a run schematic whenever any of its cells is, so the extraction is looked for here
-    if EXTRACTED.search(text):
-        return "extracted array"
+    drawn = EXTRACTED.findall(text)
+    if drawn:
+        return "extracted " + ", ".join(dict.fromkeys(drawn))
     if re.search(r"(?im)^\.subckt\b", text):
         return "schematic"
     if bench in LOGIC_SOURCES:
@@ -336,13 +337,13 @@ def run_commit(root, inputs):
     return commit, sum(path in tracked for path in inputs), sum(path not in tracked for path in inputs)
 
 
-def run_lines(run, report, commit):
-    text = f"Figures from the signoff run in {run} (signoff {report.get('version', 'of unknown version')}, verdict {report['verdict']})"
+def run_lines(report, commit):
     if commit is None:
-        return [text + "."]
+        raise DatasheetError("the run's commit is not known, so the datasheet cannot name its run")
     name, tracked, built = commit
-    return [text + f", whose {tracked} tracked inputs are those of commit {name}. "
-            f"The {built} build products that it read (such as the layout and its extraction) were not compared."]
+    return [f"Figures from a full signoff run of commit {name} (signoff {report.get('version', 'of unknown version')}, "
+            f"verdict {report['verdict']}), whose {tracked} tracked inputs are those of that commit. "
+            f"The {built} build products that it read (such as the layouts and their extractions) were not compared."]
 
 
 # DOCUMENT
@@ -364,7 +365,7 @@ def generate(root, run, text, config="signoff/murflash.toml", pending="signoff/p
     spec = run / "spec"
     split = power_split(spec)
     return fill(text, {
-        "run": run_lines(run, report, commit),
+        "run": run_lines(report, commit),
         "conditions": corner_table(corners, spec),
         "specification": row_table(specification, values, items, open_items, spec),
         "design": row_table(design, values, items, open_items, spec),

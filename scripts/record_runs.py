@@ -58,12 +58,32 @@ def read_samples(path):
     return samples, dnl, np.array([values[where]["inl"] for where in samples]), ", ".join(sorted(netlists))
 
 
-def mismatch_record(path, dnl_limit, inl_limit):
+EXTRACTED = re.compile(r"^\* (\w+), extracted by", re.M)
+
+
+def extracted_cells(spec, bench, samples):
+    """The drawn cells whose extraction every sample's run read, from the cells.spice in its folder.
+
+    signoff names a run after its schematic cells even where it simulates an extraction, so the netlist that
+    each run really read is taken from its folder."""
+    found = None
+    for where in samples:
+        cells = Path(spec) / bench / re.sub(r"[^\w.+-]", "_", where) / "cells.spice"
+        if not cells.is_file():
+            raise RecordError(f"{cells} is missing")
+        drawn = set(EXTRACTED.findall(cells.read_text(errors="replace")))
+        found = drawn if found is None else found & drawn
+    return sorted(found)
+
+
+def mismatch_record(path, dnl_limit, inl_limit, bench="thresholds"):
     samples, dnl, inl, netlists = read_samples(path)
+    drawn = extracted_cells(Path(path).parent, bench, samples)
     good = (dnl <= dnl_limit) & (inl <= inl_limit)
     table = ["| sample | DNL (LSB) | INL (LSB) |", "|---|---|---|"]
     table += [f"| {where} | {d:.3f} | {i:.3f} |" for where, d, i in zip(samples, dnl, inl)]
-    return [f"Netlist as signoff reports it: {netlists}.", "",
+    read = f"the extraction of {', '.join(drawn)} with joined fingers" if drawn else "no extraction"
+    return [f"Netlist as signoff reports it: {netlists}. Every sample's cells.spice holds {read}.", "",
             f"| samples | DNL worst | INL worst | DNL mean | INL mean | yield (DNL <= {dnl_limit}, INL <= {inl_limit}) |",
             "|---|---|---|---|---|---|",
             f"| {dnl.size} | {dnl.max():.3f} | {inl.max():.3f} | {dnl.mean():.3f} | {inl.mean():.3f} | "

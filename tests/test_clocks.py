@@ -81,46 +81,46 @@ def test_a_missing_or_short_record_fails(tmp_path):
 
 # LATCH DECISION AGAINST THE NEXT TRACK
 
-def latch_record(decide=150e-12, arrive=350e-12, held=0.05, cycles=5):
+def latch_record(decide=150e-12, reverse=450e-12, held=0.05, cycles=5):
     """clk_latch rises at each multiple of PERIOD. The input holds +-held (alternating
     sign each cycle, so q changes every cycle), q crosses half VDD decide after the
-    edge, and the input starts to move towards the other sign arrive after the edge."""
+    edge, and the input swings to the other sign over 200 ps, crossing zero reverse
+    after the edge. A 4 mV kick at 60 ps stands in for the clock's kickback."""
     time = np.arange(0.0, cycles * PERIOD + PERIOD / 2, STEP)
     phase = np.mod(time, PERIOD)
     cycle = np.floor(time / PERIOD).astype(int)
     clk_latch = np.where(phase < PERIOD / 2, VDD, 0.0)
     sign = np.where(cycle % 2 == 0, 1.0, -1.0)
-    # a slope of 0.1 V/ns, so the input has moved by 5 mV 50 ps after it starts
-    moving = np.clip(phase - arrive, 0.0, None) * 1e8
-    inputs = sign * held - sign * np.minimum(moving, 2 * held)
+    kick = 4e-3 * ((phase > 60e-12) & (phase < 90e-12))
+    inputs = sign * (held * np.clip(1 - (phase - reverse + 100e-12) / 100e-12, -1, 1) - kick)
     q = np.where(phase >= decide, np.where(sign > 0, VDD, 0.0), np.where(sign > 0, 0.0, VDD))
     return time, clk_latch, [inputs], [q]
 
 
 def test_latch_margin_known_answer():
-    margins = clocks.latch_margins(*latch_record(decide=150e-12, arrive=350e-12))
+    margins = clocks.latch_margins(*latch_record(decide=150e-12, reverse=450e-12))
     assert margins.size >= 3
-    assert np.allclose(margins, 250e-12, atol=3e-12)
+    assert np.allclose(margins, 300e-12, atol=3e-12)
 
 
 def test_a_late_decision_reads_negative():
-    margins = clocks.latch_margins(*latch_record(decide=500e-12, arrive=350e-12))
-    assert np.allclose(margins, -100e-12, atol=3e-12)
+    margins = clocks.latch_margins(*latch_record(decide=500e-12, reverse=350e-12))
+    assert np.allclose(margins, -150e-12, atol=3e-12)
 
 
 def test_the_worst_channel_sets_the_figure_in_either_order():
     time, clk_latch, early_in, early_q = latch_record(decide=150e-12)
     _, _, late_in, late_q = latch_record(decide=300e-12)
     for inputs, outputs in ((early_in + late_in, early_q + late_q), (late_in + early_in, late_q + early_q)):
-        assert clocks.latch_margins(time, clk_latch, inputs, outputs).min() == pytest.approx(100e-12, abs=3e-12)
+        assert clocks.latch_margins(time, clk_latch, inputs, outputs).min() == pytest.approx(150e-12, abs=3e-12)
 
 
 def test_inputs_below_the_smallest_are_not_timed():
     with pytest.raises(MeasureError):
-        clocks.latch_margins(*latch_record(held=0.004))
+        clocks.latch_margins(*latch_record(held=0.008))
 
 
-def test_an_input_that_never_moves_fails():
+def test_an_input_that_is_never_reversed_fails():
     time, clk_latch, inputs, outputs = latch_record()
     with pytest.raises(MeasureError):
-        clocks.latch_margins(time, clk_latch, [np.full(time.size, 0.05)], outputs)
+        clocks.latch_margins(time, clk_latch, [np.abs(inputs[0])], outputs)

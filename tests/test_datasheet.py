@@ -19,7 +19,15 @@ def case(tmp_path):
 
 
 def generate(case):
-    return datasheet.generate(case, case / "run", (case / "datasheet.md").read_text())
+    return datasheet.generate(case, case / "run", (case / "datasheet.md").read_text(), commit=("0123abc", 26, 3))
+
+
+def test_run_is_named_by_commit_not_by_folder(case):
+    text = generate(case)
+    assert "full signoff run of commit 0123abc" in text
+    assert str(case) not in text
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.generate(case, case / "run", (case / "datasheet.md").read_text())
 
 
 def table_row(text, name):

@@ -35,14 +35,36 @@ def test_log_without_figures_fails(tmp_path):
         record_runs.read_log(tmp_path / "run.log")
 
 
+def sample_cells(folder, samples, text):
+    for number in samples:
+        run = folder / "thresholds" / f"ss_cold_sample_{number}"
+        run.mkdir(parents=True)
+        (run / "cells.spice").write_text(text)
+
+
 def test_mismatch_yield_counts_both_limits(tmp_path):
     (tmp_path / "values.csv").write_text(VALUES)
+    sample_cells(tmp_path, (1, 2, 10), "* The cells\n* array, extracted by the project\n* preamp2, extracted by the project\n")
     samples, dnl, inl, _ = record_runs.read_samples(tmp_path / "values.csv")
     assert samples == ["ss_cold sample 1", "ss_cold sample 2", "ss_cold sample 10"]
     lines = record_runs.mismatch_record(tmp_path / "values.csv", 0.5, 0.6)
+    assert "holds the extraction of array, preamp2 with joined fingers" in lines[0]
     # sample 2 misses DNL and sample 10 misses INL
     assert "| 3 | 0.550 | 0.610 |" in lines[4]
     assert "1 of 3" in lines[4]
+
+
+def test_mismatch_record_names_only_what_every_sample_read(tmp_path):
+    (tmp_path / "values.csv").write_text(VALUES)
+    sample_cells(tmp_path, (1, 2), "* array, extracted by the project\n")
+    sample_cells(tmp_path, (10,), "* array\n.subckt array\n")
+    assert "holds no extraction" in record_runs.mismatch_record(tmp_path / "values.csv", 0.5, 0.6)[0]
+
+
+def test_mismatch_record_without_run_folders_fails(tmp_path):
+    (tmp_path / "values.csv").write_text(VALUES)
+    with pytest.raises(record_runs.RecordError):
+        record_runs.mismatch_record(tmp_path / "values.csv", 0.5, 0.6)
 
 
 def test_mismatch_sample_without_inl_fails(tmp_path):
