@@ -65,6 +65,19 @@ def write_files(folder, swap=False, drop=None, memory=(0.0, 0.0)):
     np.savetxt(folder / tha.PLAN, [[1.0] + [float(v) for v in PLAN.values()]],
                header=" ".join(plan_names), comments="")
     write_stress(folder)
+    early = t < 10 * TCLK
+    write_latches(folder, t[early], clk_latch[early])
+
+
+def write_latches(folder, t, clk_latch, decide=0.06, reverse=0.15):
+    """Every latch decides, alternately high and low, decide tclk after clk_latch rises, and
+    the next track reverses its 50 mV input reverse tclk after it."""
+    phase = (t / TCLK - 0.55) % 1
+    sign = np.where(np.floor(t / TCLK - 0.55) % 2 == 0, 1.0, -1.0)
+    held = sign * 0.05 * np.clip(1 - (phase - reverse) / 0.02, -1, 1)
+    q = np.where(phase >= decide, np.where(sign > 0, 1.8, 0.0), np.where(sign > 0, 0.0, 1.8))
+    columns = [clk_latch] + [column for _ in range(31) for column in (0.9 + held / 2, 0.9 - held / 2, q)]
+    np.savetxt(folder / tha.LATCHES, np.column_stack([t] + columns), fmt="%.6g")
 
 
 # A SMALL CELL FOR THE DEVICE VOLTAGES
@@ -142,6 +155,15 @@ def test_figures_of_a_cubic_track_and_hold(tmp_path, monkeypatch, capsys):
     assert f["sine_gain"] == pytest.approx(GAIN + 3 * CUBIC * fs ** 2 / 4, rel=1e-3)
     assert f["step_error_lsb"] == pytest.approx(0, abs=1e-9)
     assert f["device_v_max"] == pytest.approx(2.3, abs=1e-6)
+    # the input crosses zero 0.02 tclk after its swing starts, 0.11 tclk after the decision
+    assert f["latch_margin_ps"] == pytest.approx(0.11 * TCLK * 1e12, abs=12)
+
+
+def test_a_missing_latch_record_fails(tmp_path, monkeypatch, capsys):
+    write_files(tmp_path)
+    (tmp_path / tha.LATCHES).unlink()
+    status, _ = run(tmp_path, monkeypatch, capsys)
+    assert status == 1
 
 
 def test_swapped_outputs_give_negative_gain(tmp_path, monkeypatch, capsys):
