@@ -165,3 +165,30 @@ The array landing was read the same way, from the changed netlists and testbench
      - clockgen bench, rows ``clock_sampling_order``, ``clock_hold_close`` and ``clock_hold_release`` at every corner
 
 Also noted, without a row: each track starts from zero difference, and the hold switch is still on for 0.18 to 0.30 ns after the input switches close, so the source sees the discharged capacitors and a short between vinp and vinn each cycle. With a 50 ohm source the pins dip from 1.14 to 0.58 V differential at the start of track at tt (T/H testbench). The sample is not affected, because the track settles within its row (``tha_step_settling``), but the kickback belongs in the datasheet's input description and is listed in signoff/pending. The level-shifter testbench now has a row (``lshift_delay_apart``), and the encoder's t inputs are constrained to arrive 0.85 ns after the fall of clk_dig, which covers the later clk_latch.
+
+The model landing was read the same way, from the model and its testbench, the latch reset, the clock rows and the datasheet, and the figures of a clean-clone CI run. The full-scale finding was then measured on the converter outside CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R24
+     - On entering power-down at ss_cold nbias fell within 0.3 ns of pd, but latch_reset rose only 1.3 to 1.4 ns later, through three inverting stages and the slow XMr3. A clk_latch edge in that gap found every preamp2 output rising to VDDA and the output latches held what they decided until the reset came. No stray code was read only because the reset also came before the encoder registered the decision.
+     - medium
+     - pd sets latch_reset directly, through a NAND of ready and pdb, and the power-down switches of the bias take pd three slow inverters later, so the reset is up 0.24 to 0.37 ns before the tails have lost a tenth of their current (bias testbench, schematic, every corner). The datasheet states that pd may change at any phase of a running clock.
+     - wakeup bench, row ``wakeup_entry_codes`` (pd rises again 0.6 ns before a rising clock edge; codes after it that are neither the power-down code nor within one code of the code before it, 0 at every corner, with measurement tests); bias bench, row ``bias_entry_reset_lead``
+   * - R25
+     - ``clock_hold_close`` timed gb against g2n at half VDDA, two inverter delays that hold whatever the design does, and the latch's decision against the start of track had no row. The clockgen and T/H testbenches loaded clk_latch with the latch sizes of an earlier version.
+     - medium
+     - The hold switch is timed against the bottom-plate switches at the gate levels where each switches, from diode-connected copies of the switches at 0.1 uA x W/L. The hold switch turns on 120 to 240 ps after the bottom-plate switches turn off (schematic, ff_hot to ss_cold), later than the half-VDDA figure showed, because the lvt nfet needs its gate a threshold above the 0.9 V top plates. The decision of every latch in the T/H testbench is timed to q against the next track reversing its input. Both testbenches hold the 31 latches and level shifters as the converter has them.
+     - clockgen bench, row ``clock_hold_after_bottom`` (0 to 300 ps, with a measurement test on a late hold drive); T/H bench, row ``latch_track_margin`` (at least 0 ps, with measurement tests on a late decision and a kick that does not reverse the input)
+   * - R26
+     - The ramp's end thresholds put the full scale at 1.675 Vpp at ss_cold, about 3 % under DC levels applied to the clocked converter.
+     - medium
+     - The ramp read the input at the pins, behind the 50 ohm source resistors, at the sampling edge. Every track starts from a zero difference, so the pins dip at the start of track, and at the slow corners they have not recovered by the sampling edge. In the T/H testbench at ss_hot the pins read 2.7 % under the source at every held DC level. The converter decks now read the input at the sources, which is the level the converter settles to, as the model's clocked check always did. The model's own full scale now refers its end thresholds to the pins through the T/H's DC cubic and memory, not its linear gain alone.
+     - pytest case on every converter deck (the input is read at the sources of the 50 ohm resistors, and the case fails on a deck that reads the pins); model tests of the full scale through the cubic; the datasheet's table of corners from the ramps

@@ -75,8 +75,8 @@ def main(argv):
     if any(line.startswith("+") for line in lines):
         raise MergeError(f"{source} has continuation lines, which this script does not read")
     merged, devices = merge(lines)
-    if devices == 0:
-        raise MergeError(f"{source} holds no transistor")
+    if devices == 0 and not any(line[:1] in "XxRrCc" for line in lines):
+        raise MergeError(f"{source} holds no device")
     header = [merged[0], "* parallel fingers merged by scripts/merge_fingers.py (generated, not edited)"]
     target.write_text("\n".join(header + merged[1:]) + "\n")
     before = sum(1 for line in lines if line[:1] in "Xx" and "fet" in line)

@@ -64,9 +64,15 @@ def test_suffixes_are_read():
 
 @pytest.mark.parametrize("text", [
     "* no subcircuit\nX1 a g t vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n",
-    ".subckt r a b\nX4 a b vss sky130_fd_pr__res_high_po_0p69 l=5.85\n.ends r\n",
+    ".subckt r a b\n.ends r\n",
     ".subckt u a g t vss\nX1 a g t vss sky130_fd_pr__nfet_01v8 w=1\n+ l=0.15\n.ends u\n",
 ])
 def test_netlists_it_cannot_read_fail(tmp_path, text):
     with pytest.raises(merge_fingers.MergeError):
         merged(tmp_path, text)
+
+
+def test_a_netlist_of_resistors_passes_unchanged(tmp_path):
+    text = ".subckt r a b\nX4 a b sky130_fd_pr__res_generic_po w=26.8 l=10.83\nC0 a b 1.5e-15\n.ends r\n"
+    lines = merged(tmp_path, text)
+    assert [line for line in lines if not line.startswith("*")] == text.splitlines()
