@@ -42,6 +42,8 @@ Each entry is a failure met while building the first converter, with its cause a
 - **Power-down leakage.** One latch drew 0.35 uA at ff_hot, 11 uA over 31 latches. pfet_01v8 at L = 0.15 um leaks about 52 nA/um at ff_hot against 2.5 nA/um at L = 0.18 um, so every PMOS that is off in power-down is L = 0.18 um.
 - **Slow level-shifter fall at ss_cold (400 ps).** The cross-coupled load was too weak. The load on the falling side is wider (W = 3 um against 1 um) and so is the input inverter.
 
+- **The track's arrival at the latch read 5 to 70 ps after clk_latch.** A latch input moving by 5 mV was taken as the arrival of the next track, but the clock edge and the regeneration kick the input by that much on their own, so the T/H testbench read margins of -205 ps at ss_hot. The arrival is now the input reversing its sign, which a kick of a few mV cannot do to an input of 10 mV or more, and the margin reads 114 to 204 ps over the corners.
+
 ## Encoder
 
 - **All codes read 0 in co-simulation.** With one 33-bit input vector, the vlnggen shim set bits with a plain int shift, so bits 31 and 32 overwrote each other. The wrapper now takes two vectors (2 and 31 bits) and a testbench checks the bit order.
@@ -80,6 +82,9 @@ Each entry is a failure met while building the first converter, with its cause a
 - **CI stopped at its 120-minute limit.** The landing CI of ada94ae ran out of time with the converter's sign-off still running. After device bypass was turned off in the ramp decks, with gmin stepping already left out of every deck, ten source steps no longer found the operating point of the tt ramp's second part, whose input starts at zero, and the transient operating point that ngspice then falls back to had not ended after 33 minutes in the CI rehearsal of ed36148, against a bound of 120 minutes on the ramp. The ramp and clocked decks now take a hundred source steps, which find the point (nbias 0.820 V, as gmin stepping and bypass also give), and the converter benches are bound to 40 or 60 minutes, so a stalled run fails its bench within CI.
 - **Reset codes in the ramp plot.** The plot of the tt ramp joined the parts without leaving out the first samples of each part, which hold the reset code, so a code 0 stood at mid-scale where the second part starts. The plot now leaves them out as the ramp's figures do, and a pytest case holds it.
 
+- **The sample before the power-down entry read 0.** The wake-up post took every sample taken before pd rose as awake, but a sample taken less than a period before the entry is decided after it, when the latches are already reset. The awake record now ends one period before the entry, and that sample counts as an entry code only if it is neither 0 nor within a code of the awake code.
+- **The ramp read the full scale 3 % narrow at the slow corners.** The decks read the input at the pins, behind the 50 ohm source resistors, and each track starts from zero difference, so at the sampling edge the pins were still 2.7 % under the source at ss_hot. The decks now read the sources, and a pytest case fails on a deck that reads the pins.
+
 ## Array layout
 
 - **Contact cuts collided between device instances.** Each pair and tail strip and its end dummies were separate generator cells that share a diffusion contact, and Magic cut the shared contacts in each cell on its own grid, which gave thousands of licon and mcon spacing errors. The unit is now drawn from instances and flattened, so each shared contact is cut once.
@@ -88,3 +93,10 @@ Each entry is a failure met while building the first converter, with its cause a
 - **Guard ring mcon and metal 1 broke the rules at the corners.** With full via coverage the ring's four mcon strips met at the corners (mcon.2, m1.1). The strips now cover 99 % of the long sides and 90 % of the short ones, and the continuous li ring joins them.
 - **Edits to the script did not reach the GDS.** Magic reads a cell from the working folder when a .mag of that name is there, so each run painted over the previous layout. The make target empties build/layout before every run.
 - **DC sweep of the extracted array took 3 s a point.** ngspice needed gmin stepping at every point of the sweep, so the four corners would have taken about four hours. The testbench now ramps the input over 2 us in a transient, which takes under a minute a corner and lags by about 0.1 mV.
+
+## Quantiser layout
+
+- **Generator heads hid most of a ladder segment's resistance.** The kit's res_generic_po generator puts one row of contacts 1.9 um from the body at each head, which adds about 58 ohm of poly and contact to a 19.5 ohm segment that neither the model nor a capacitance-only extraction sees (Magic's resistance extraction gave each string 0.18 mA against 0.8 mA). Each string is now one poly strip 26.8 um tall, contacted only at the taps and the ends, with every segment 26.8 by 10.83 um.
+- **The ladder's guard ring came out at twice its size.** sky130::guard_ring records its outline from the box in the current snap units, so with no generator called before it the boundary doubled and the area read 125,066 um2. The script sets `snap internal` before the ring.
+- **A vector named ne stopped the ladder deck.** ne is an operator in ngspice's control language, so the deck's vectors have whole names.
+- **The extracted preamp2 settles twice as far from its final value at ss_cold as its schematic.** The latch's reset at the start of hold kicks the preamp2 outputs by about 7 mV, and the drawn wiring adds to the output capacitance that recovers from it, so a full-LSB step is 0.53 % from its final value at the decision against 0.29 % on the schematic. The output wiring is kept short and alike on both sides, and the row allows 1 %, 0.01 LSB of threshold shift.
