@@ -1,7 +1,7 @@
 .subckt latch inp inn clk pd q vdda vss
 
 * STRONGARM
-XMtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ for 250 ps at ss_hot with about 10 fF of clock load
+XMtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16 $ for 250 ps at ss_hot with about 10 fF of clock load; one finger each side of the centre line
 XMinp xa inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.6 um2, about 6 mV of offset
 XMinn xb inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.6 um2, about 6 mV of offset
 XMna outa outb xa vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries the regeneration near mid-rail
@@ -11,9 +11,12 @@ XMpb outb outa vdda vdda sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd
 
 * PRECHARGE
 * xa and xb are left to charge through XMna and XMnb, which is faster than a reset to VDDA and
-* leaves a memory of about 1 mV, an eighth of that referred to the array input
-XMra outa clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ small for the clock load, resets in under 300 ps
-XMrb outb clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ small for the clock load, resets in under 300 ps
+* leaves a memory of about 1 mV, an eighth of that referred to the array input. The reset
+* pfets are twice their first size because the drawn outputs' wiring slowed the reset: with
+* 0.5 um a 400 mV decision moved the next threshold by 14 mV at ss_cold, and with 1 um by
+* 2.2 mV at most over the four corners.
+XMra outa clk vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ for the drawn outputs' wiring, see above
+XMrb outb clk vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ for the drawn outputs' wiring, see above
 
 * OUTPUT GATES
 * twins, so outa and outb carry the same load whatever q holds

@@ -4,7 +4,7 @@ LAYOUT_BUILD := build/layout
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # Every drawn block has layout/BLOCK.tcl, cells/BLOCK.spice and signoff/BLOCK.toml.
-DRAWN := array
+DRAWN := array latch lshift
 DRAWN_GDS := $(DRAWN:%=$(LAYOUT_BUILD)/%.gds)
 
 .PHONY: layout layout-png
