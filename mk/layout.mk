@@ -22,9 +22,11 @@ $(LAYOUT_BUILD)/%.gds: layout/%.tcl
 	@mv $(LAYOUT_BUILD)/$*/$*.gds $@
 	@grep '^$* size' $(LAYOUT_BUILD)/$*/magic.log
 
-# PICTURE FOR THE DOCUMENTS
-layout-png: $(LAYOUT_BUILD)/array.gds
-	$(PYTHON_EXE) scripts/layout_png.py $< doc/array_layout.png
+# PICTURES FOR THE DOCUMENTS
+# The quantiser picture places the ladder under the array and a column over each channel.
+layout-png: $(DRAWN_GDS)
+	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT_BUILD)/array.gds doc/array_layout.png
+	cd scripts && $(PYTHON_EXE) quantiser_png.py $(CURDIR)/$(LAYOUT_BUILD) $(CURDIR)/doc/quantiser_layout.png
 
 # The sign-off of the drawn blocks reads their GDS.
 test: layout

@@ -74,23 +74,23 @@ The converter's own full scale, from the end thresholds of the CI ramps (`ramp.f
 
 ## Design
 
-Every analog block is a hand-written SPICE subcircuit in cells/, and cells/adc.spice joins them into `adc_analog`. The averaging array is also drawn, by a Magic script from the kit's device generators (layout/array.tcl), and every testbench that holds the array simulates its capacitance extraction, with the parallel fingers that Magic writes one by one joined into one device each (scripts/merge_fingers.py). Testbenches place the encoder beside it, either as its Verilator model through ngspice's d_cosim or as its Yosys netlist on the kit's sky130_fd_sc_hd cells where supply current counts.
+Every analog block is a hand-written SPICE subcircuit in cells/, and cells/adc.spice joins them into `adc_analog`. The array, the ladder, preamp2, the latch and the level shifter are also drawn, each by a Magic script from the kit's device generators (layout/), and every testbench that holds a drawn block simulates its capacitance extraction, with the parallel fingers that Magic writes one by one joined into one device each (scripts/merge_fingers.py). The schematics are written with the fingers as drawn (w and nf on one line), because two drawn 4 um fingers carry about 7 % less current than one 8 um device in the kit's models. Testbenches place the encoder beside it, either as its Verilator model through ngspice's d_cosim or as its Yosys netlist on the kit's sky130_fd_sc_hd cells where supply current counts.
 
 ### Sign-off
 
-The project is judged by `signoff`, the sign-off command installed on the design machines (`signoff help`). It is a tool this project needs but does not contain. `signoff run signoff/murflash.toml` runs every bench at every corner of the locked limits and prints a verdict on its last line, and `signoff run signoff/array.toml` holds the drawn array to DRC, LVS and a row of its own. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means every miss is on the open list, signoff/pending, which CI prints. Magic, netgen and KLayout must be on the path besides ngspice, Yosys, Verilator and Icarus.
+The project is judged by `signoff`, the sign-off command installed on the design machines (`signoff help`). It is a tool this project needs but does not contain. `signoff run signoff/murflash.toml` runs every bench at every corner of the locked limits and prints a verdict on its last line, and the configurations of the drawn blocks (array, ladder, preamp2, latch, lshift) hold each to DRC, LVS and rows of its own. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means every miss is on the open list, signoff/pending, which CI prints. Magic, netgen and KLayout must be on the path besides ngspice, Yosys, Verilator and Icarus.
 
 ```
 make             # encoder co-simulation library and cell netlist
-make layout      # array layout from layout/array.tcl into build/layout
-make extracted   # the array's extraction with its fingers joined, into build/extracted
+make layout      # every drawn block from layout/BLOCK.tcl into build/layout
+make extracted   # each drawn block's extraction with its fingers joined, into build/extracted
 make test        # pytest, then signoff run on every configuration in signoff/, side by side (CI runs this)
 make histogram   # ramp and sine at typical, with the code histogram
 make averaging   # averaging calculation and stage sizes
 make crossed     # block testbenches at the crossings of the ranges, into doc/crossed_corners.md
 make supplies    # power-down and wake-up with VDDA and VDDD apart, into doc/supplies_apart.md
 make mismatch    # thresholds over 100 seeds at ss_cold, into doc/mismatch.md
-make layout-png  # doc/array_layout.png
+make layout-png  # doc/array_layout.png and doc/quantiser_layout.png
 make plots       # the plots of the README and the datasheet from the last full run (build/signoff/murflash)
 make datasheet   # the plots, then the tables of figures in doc/datasheet.md from the same run
 make slack-report  # encoder flow, then its slack at 3.33 and 2.5 ns into doc/encoder_slack.md
@@ -104,9 +104,25 @@ make ramp400     # ramps at 400 MS/s at ss_cold and ss_hot, into doc/ramp400.md
 - 400 MS/s (doc/ramp400.md, `make ramp400`, extracted array): the ramps at 2.5 ns read no missing code, a code error of 1, a best-fit INL of 0.355 and 0.486 LSB and a full scale of 1.49 and 1.59 Vpp at ss_cold and ss_hot. The encoder misses 2.5 ns by 0.373 ns at the slow Liberty corner (doc/encoder_slack.md, `make slack-report`), so the mode needs one more register stage in the encoder.
 - Mismatch (doc/mismatch.md, `make mismatch`): over 100 seeds at ss_cold with the extracted array (joined fingers), the worst DNL is 0.47 LSB and the worst INL 0.46 LSB, so all 100 meet the specification's limits. The record says "schematic" because signoff names a run after its schematic cells, and each run's cells.spice holds the joined extraction.
 
-## Array layout
+## Layout
 
-The 39 units sit in one row at an 11 um pitch, 436 x 41 um with the guard ring. Each input pair is eight fingers of 3.75 / 0.65 um in an AABBBBAA pattern with a dummy gate at each end, the two pairs of a unit share its centre line, and the loads and averaging resistors are res_high_po of 0.69 um, all vertical. vhp and vhn run the length of the row as a pair over a substrate tap, and the 78 ladder taps leave the bottom edge at the unit pitch. signoff/array.toml shows zero DRC errors in the kit's KLayout deck and in Magic, an LVS match (388 devices, 145 ports) and the array's own rows (A1 of 1.79 at tt, 2.13 at ss_cold, 1.84 at ss_hot and 1.48 at ff_hot, and an edge error of at most 0.016 LSB). A planted slip (tests/faults/r1_top_head.patch joins each averaging resistor to the wrong output line) is caught by LVS.
+Every analog block of the quantiser is drawn, each by its own short Magic script under layout/ from the kit's device generators, and each has its own sign-off configuration (signoff/BLOCK.toml, kind analog) with zero DRC errors in the kit's KLayout deck and in Magic, an LVS match, a capacitance extraction and rows of its own at the four corners. The converter's configuration gives each drawn block its extraction, with the parallel fingers joined, so every testbench that holds a drawn block simulates it as drawn. The T/H, the clock generator and the bias are still schematics with junction areas and estimated wire loads, and the top level keeps its route loads on the shared lines until the macro is assembled.
+
+The ladder lies along the array's bottom edge and a column of preamp2, latch and level shifter stands over each of the 31 channel outputs, at the array's unit pitch of 11 um. Each column cell takes its inputs on metal 3 at fixed x from the cell's left edge and runs its supplies and shared lines across its full width, so neighbouring columns join by abutment. The picture places the blocks as they will be assembled, with each column mirrored to face the array (`make layout-png`).
+
+![Quantiser layout](doc/quantiser_layout.png)
+
+| block | size (um) | area (um2) | drawn devices | matching | own rows |
+|---|---|---|---|---|---|
+| array | 436 x 41 | 17,885 | 1,092 transistors, 154 resistors | each pair eight fingers of 3.75 / 0.65 um in AABBBBAA with a dummy gate at each end, the two pairs of a unit on its centre line, all resistors res_high_po of 0.69 um, vertical | array_gain, array_edge_error |
+| ladder | 454 x 70 | 31,795 | 80 res_generic_po | each string one poly strip 26.8 um tall, tapped by a contact column at every unit pitch, so every segment is 26.8 x 10.83 um with the same wiring | ladder_tap_error, ladder_kick_recovery |
+| preamp2 | 11 x 29 | 319 | 14 transistors, 2 resistors | input pair in eight fingers of 2.5 / 0.45 um in AABBBBAA with end dummies, tail in two 4 um fingers as the array's, loads side by side | preamp2_gain, preamp2_settling |
+| latch | 11 x 25.9 | 285 | 26 transistors | input, cross-coupled and reset pairs and the output gates mirrored about the centre line, outa and outb drawn as mirror images with one crossing | latch_resolve, latch_small_decisions |
+| lshift | 11 x 19.8 | 218 | 8 transistors | separate n-wells for the two supplies | lshift_apart_delay |
+
+The ladder's segments are whole poly strips because the kit's res_generic_po generator puts a row of contacts 1.9 um from the body at each head, which added about 58 ohm of poly and contact to each 19.5 ohm segment that neither the model nor a capacitance extraction sees. Magic extracts no capacitance under the resistor layer, so the converter's testbenches miss about 32 fF a tap of the ladder's poly bodies; the ladder's own kick row adds it, and the item is open in signoff/pending.
+
+Each drawn block has a planted layout slip that its LVS catches: an averaging resistor on the wrong output line (array), the n taps' lines stopping over the p string (ladder), outn's load on the outp drain bus (preamp2) and the StrongARM's cross-coupled gates on their own drains (latch).
 
 ![Array layout](doc/array_layout.png)
 
@@ -154,12 +170,12 @@ A positive input difference gives a high code. The T/H inverts, so its outputs c
 | folder | contents |
 |---|---|
 | cells/ | analog blocks, one subcircuit per file, and the top level adc.spice |
-| layout/ | Magic script of the averaging array |
+| layout/ | Magic scripts of the drawn blocks (array, ladder, preamp2, latch, lshift) |
 | rtl/ | encoder and its co-simulation wrapper |
 | benches/ | ngspice testbenches, one per row of the limits |
 | murflash/ | error and noise model and its testbench, averaging calculation, measurements, threshold search, the ramp and sine run as parts side by side, spectrum helpers |
 | tb/, flow/ | encoder testbench and reset test, OpenROAD flow on sky130hd |
-| signoff/ | sign-off configurations (murflash.toml, array.toml), the copy of the locked limits, open items, the crossed corners in signoff/crossed/ and the 400 MS/s ramps in signoff/stretch/ |
+| signoff/ | sign-off configurations (murflash.toml and one for each drawn block), the copy of the locked limits, open items, the crossed corners in signoff/crossed/ and the 400 MS/s ramps in signoff/stretch/ |
 | doc/ | datasheet, averaging calculation record, design review, design notes, records of the runs outside CI, and the attempt records of the out-of-reach row |
-| scripts/ | encoder netlist and synthesis, finger joining of the extracted array, plots, datasheet tables, slack report, run records and bench minutes |
+| scripts/ | encoder netlist and synthesis, finger joining of the extractions, layout pictures, plots, datasheet tables, slack report, run records and bench minutes |
 | tests/ | pytest for the Python code, test cases |
