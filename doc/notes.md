@@ -100,3 +100,8 @@ Each entry is a failure met while building the first converter, with its cause a
 - **The ladder's guard ring came out at twice its size.** sky130::guard_ring records its outline from the box in the current snap units, so with no generator called before it the boundary doubled and the area read 125,066 um2. The script sets `snap internal` before the ring.
 - **A vector named ne stopped the ladder deck.** ne is an operator in ngspice's control language, so the deck's vectors have whole names.
 - **The extracted preamp2 settles twice as far from its final value at ss_cold as its schematic.** The latch's reset at the start of hold kicks the preamp2 outputs by about 7 mV, and the drawn wiring adds to the output capacitance that recovers from it, so a full-LSB step is 0.53 % from its final value at the decision against 0.29 % on the schematic. The output wiring is kept short and alike on both sides, and the row allows 1 %, 0.01 LSB of threshold shift.
+- **The clock pulled the latch threshold 2 mV off.** The two cross-coupling tracks sat at different heights, so only the upper one faced the clock line and took 0.14 fF more of it. outa and outb are now mirror images with one crossing at the centre, and the clock reaches the tail by two spines at 1.3 um either side of the centre line.
+- **34 aF on one output moved the threshold by 2 mV.** The metal 1 that outb takes at the crossing unbalanced the outputs, and lengthening the outb strip by 0.1 um brought the systematic offset under 1 mV at every corner.
+- **A large decision shifted the next one by 14 mV at ss_cold.** The drawn output wiring slowed the 0.5 um reset pfets, so a 400 mV decision left the outputs unequal at the next evaluation and 5 mV decisions after it came out wrong. XMra and XMrb are now 1 um, which leaves at most 2.2 mV.
+- **The drawn latch is slower than its schematic.** A 400 mV decision takes 0.27 ns to q at the slow corners against 0.185 ns on the schematic, and a 5 mV decision 0.70 ns against 0.41 ns at ss_cold, mostly in the seta, setb and setn wiring. The latch and level shifter still fit the 0.65 ns that the encoder's timing leaves them for a large input.
+- **Devices were placed inside themselves.** Reading back the current cell name after loading a generator cell returned the device cell, so the script now names its parent cell explicitly.
