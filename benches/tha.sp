@@ -126,7 +126,7 @@ xpre31 op31 on31 p2p31 p2n31 nbias vdda 0 preamp2
 
 * LATCHES
 * the converter's latches and level shifters, so clk_latch carries its real
-* load and the decisions can be timed against the next track
+* load and each StrongARM's regeneration can be timed against the next track
 vddd vddd 0 {vdd}
 cwreset reset 0 100f
 xlat1 p2p1 p2n1 clk_latch reset q1 vdda 0 latch
@@ -210,7 +210,7 @@ save clk clk_latch vhp vhn sp sn vcm nbias
 + xtha.d1 xtha.g2n xtha.d3 xtha.g2p xtha.tp xtha.tn
 + xtha.xsp.g xtha.xsp.top xtha.xsp.bot xtha.xsp.x xtha.xsp.off xtha.xsp.m
 + xtha.xsn.g xtha.xsn.top xtha.xsn.bot xtha.xsn.x xtha.xsn.off xtha.xsn.m
-save p2p1 p2n1 q1 p2p2 p2n2 q2 p2p3 p2n3 q3 p2p4 p2n4 q4 p2p5 p2n5 q5 p2p6 p2n6 q6 p2p7 p2n7 q7 p2p8 p2n8 q8 p2p9 p2n9 q9 p2p10 p2n10 q10 p2p11 p2n11 q11 p2p12 p2n12 q12 p2p13 p2n13 q13 p2p14 p2n14 q14 p2p15 p2n15 q15 p2p16 p2n16 q16 p2p17 p2n17 q17 p2p18 p2n18 q18 p2p19 p2n19 q19 p2p20 p2n20 q20 p2p21 p2n21 q21 p2p22 p2n22 q22 p2p23 p2n23 q23 p2p24 p2n24 q24 p2p25 p2n25 q25 p2p26 p2n26 q26 p2p27 p2n27 q27 p2p28 p2n28 q28 p2p29 p2n29 q29 p2p30 p2n30 q30 p2p31 p2n31 q31
+save p2p1 p2n1 xlat1.outa xlat1.outb p2p2 p2n2 xlat2.outa xlat2.outb p2p3 p2n3 xlat3.outa xlat3.outb p2p4 p2n4 xlat4.outa xlat4.outb p2p5 p2n5 xlat5.outa xlat5.outb p2p6 p2n6 xlat6.outa xlat6.outb p2p7 p2n7 xlat7.outa xlat7.outb p2p8 p2n8 xlat8.outa xlat8.outb p2p9 p2n9 xlat9.outa xlat9.outb p2p10 p2n10 xlat10.outa xlat10.outb p2p11 p2n11 xlat11.outa xlat11.outb p2p12 p2n12 xlat12.outa xlat12.outb p2p13 p2n13 xlat13.outa xlat13.outb p2p14 p2n14 xlat14.outa xlat14.outb p2p15 p2n15 xlat15.outa xlat15.outb p2p16 p2n16 xlat16.outa xlat16.outb p2p17 p2n17 xlat17.outa xlat17.outb p2p18 p2n18 xlat18.outa xlat18.outb p2p19 p2n19 xlat19.outa xlat19.outb p2p20 p2n20 xlat20.outa xlat20.outb p2p21 p2n21 xlat21.outa xlat21.outb p2p22 p2n22 xlat22.outa xlat22.outb p2p23 p2n23 xlat23.outa xlat23.outb p2p24 p2n24 xlat24.outa xlat24.outb p2p25 p2n25 xlat25.outa xlat25.outb p2p26 p2n26 xlat26.outa xlat26.outb p2p27 p2n27 xlat27.outa xlat27.outb p2p28 p2n28 xlat28.outa xlat28.outb p2p29 p2n29 xlat29.outa xlat29.outb p2p30 p2n30 xlat30.outa xlat30.outb p2p31 p2n31 xlat31.outa xlat31.outb
 tran 20p $&tstop 0 50p
 
 * WAVEFORMS, NODE VOLTAGES AND PLAN FOR murflash.tha
@@ -223,7 +223,7 @@ wrdata tha_nodes.txt v(vinp) v(vinn) v(vcm) v(phi1) v(phi1e) v(vhp) v(vhn) v(vdd
 + v(xtha.xsp.g) v(xtha.xsp.top) v(xtha.xsp.bot) v(xtha.xsp.x) v(xtha.xsp.off) v(xtha.xsp.m)
 + v(xtha.xsn.g) v(xtha.xsn.top) v(xtha.xsn.bot) v(xtha.xsn.x) v(xtha.xsn.off) v(xtha.xsn.m)
 unset wr_vecnames
-wrdata tha_latches.txt v(clk_latch) v(p2p1) v(p2n1) v(q1) v(p2p2) v(p2n2) v(q2) v(p2p3) v(p2n3) v(q3) v(p2p4) v(p2n4) v(q4) v(p2p5) v(p2n5) v(q5) v(p2p6) v(p2n6) v(q6) v(p2p7) v(p2n7) v(q7) v(p2p8) v(p2n8) v(q8) v(p2p9) v(p2n9) v(q9) v(p2p10) v(p2n10) v(q10) v(p2p11) v(p2n11) v(q11) v(p2p12) v(p2n12) v(q12) v(p2p13) v(p2n13) v(q13) v(p2p14) v(p2n14) v(q14) v(p2p15) v(p2n15) v(q15) v(p2p16) v(p2n16) v(q16) v(p2p17) v(p2n17) v(q17) v(p2p18) v(p2n18) v(q18) v(p2p19) v(p2n19) v(q19) v(p2p20) v(p2n20) v(q20) v(p2p21) v(p2n21) v(q21) v(p2p22) v(p2n22) v(q22) v(p2p23) v(p2n23) v(q23) v(p2p24) v(p2n24) v(q24) v(p2p25) v(p2n25) v(q25) v(p2p26) v(p2n26) v(q26) v(p2p27) v(p2n27) v(q27) v(p2p28) v(p2n28) v(q28) v(p2p29) v(p2n29) v(q29) v(p2p30) v(p2n30) v(q30) v(p2p31) v(p2n31) v(q31)
+wrdata tha_latches.txt v(clk_latch) v(p2p1) v(p2n1) v(xlat1.outa) v(xlat1.outb) v(p2p2) v(p2n2) v(xlat2.outa) v(xlat2.outb) v(p2p3) v(p2n3) v(xlat3.outa) v(xlat3.outb) v(p2p4) v(p2n4) v(xlat4.outa) v(xlat4.outb) v(p2p5) v(p2n5) v(xlat5.outa) v(xlat5.outb) v(p2p6) v(p2n6) v(xlat6.outa) v(xlat6.outb) v(p2p7) v(p2n7) v(xlat7.outa) v(xlat7.outb) v(p2p8) v(p2n8) v(xlat8.outa) v(xlat8.outb) v(p2p9) v(p2n9) v(xlat9.outa) v(xlat9.outb) v(p2p10) v(p2n10) v(xlat10.outa) v(xlat10.outb) v(p2p11) v(p2n11) v(xlat11.outa) v(xlat11.outb) v(p2p12) v(p2n12) v(xlat12.outa) v(xlat12.outb) v(p2p13) v(p2n13) v(xlat13.outa) v(xlat13.outb) v(p2p14) v(p2n14) v(xlat14.outa) v(xlat14.outb) v(p2p15) v(p2n15) v(xlat15.outa) v(xlat15.outb) v(p2p16) v(p2n16) v(xlat16.outa) v(xlat16.outb) v(p2p17) v(p2n17) v(xlat17.outa) v(xlat17.outb) v(p2p18) v(p2n18) v(xlat18.outa) v(xlat18.outb) v(p2p19) v(p2n19) v(xlat19.outa) v(xlat19.outb) v(p2p20) v(p2n20) v(xlat20.outa) v(xlat20.outb) v(p2p21) v(p2n21) v(xlat21.outa) v(xlat21.outb) v(p2p22) v(p2n22) v(xlat22.outa) v(xlat22.outb) v(p2p23) v(p2n23) v(xlat23.outa) v(xlat23.outb) v(p2p24) v(p2n24) v(xlat24.outa) v(xlat24.outb) v(p2p25) v(p2n25) v(xlat25.outa) v(xlat25.outb) v(p2p26) v(p2n26) v(xlat26.outa) v(xlat26.outb) v(p2p27) v(p2n27) v(xlat27.outa) v(xlat27.outb) v(p2p28) v(p2n28) v(xlat28.outa) v(xlat28.outb) v(p2p29) v(p2n29) v(xlat29.outa) v(xlat29.outb) v(p2p30) v(p2n30) v(xlat30.outa) v(xlat30.outb) v(p2p31) v(p2n31) v(xlat31.outa) v(xlat31.outb)
 set wr_vecnames
 wrdata tha_plan.txt tclk fullscale warmup levels cycles jsine nsine sinebin
 rusage totaltime

@@ -74,4 +74,10 @@ XMr8 rmid pdb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 XMr7 reset ready vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 31 latch pd inputs and 100 fF of wire
 XMr9 reset pdb vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ entry path, up within 0.2 ns of pd
 
+* OPERATING POINT
+* Source stepping fails on the converter's decks and ngspice falls back to a
+* transient operating point, which stalled for over 20 minutes in a T/H deck
+* with the bias starting from zero. These are the bias's running values at tt.
+.nodeset v(nbias)=0.83 v(pgate)=0.28 v(ngate)=0.74 v(ready)=1.8 v(rdet)=0.09 v(reset)=0
+
 .ends bias

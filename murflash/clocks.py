@@ -52,14 +52,15 @@ CHANNELS = 31
 
 
 def latch_margins(time, clk_latch, inputs, outputs, smallest=SMALLEST_INPUT):
-    """Time from each decision reaching q to the next track reversing the latch's input.
+    """Time from each latch's regeneration to the next track reversing its input.
 
-    For every rising edge of clk_latch and every channel whose output q changes
-    in that cycle with an input of at least smallest, the decision is taken as
-    q crossing half VDDA, and the track's arrival as the input difference
-    crossing zero. The clock and regeneration kick the input by a few mV, which
-    moves it but does not reverse it, and a channel whose input the next track
-    leaves on the same side is not at risk.
+    For every rising edge of clk_latch and every channel with an input of at
+    least smallest, the regeneration is taken as the StrongARM's two outputs
+    (outputs, a pair for each channel) lying half VDDA apart, and the track's
+    arrival as the input difference crossing zero. The clock and the
+    regeneration kick the input by a few mV, which moves it but does not
+    reverse it, and a channel whose input the next track leaves on the same
+    side is not at risk.
     """
     high = float(np.max(clk_latch))
     edges = crossings(time, clk_latch, high / 2, rising=True)
@@ -67,7 +68,8 @@ def latch_margins(time, clk_latch, inputs, outputs, smallest=SMALLEST_INPUT):
         raise MeasureError(f"clk_latch rose {edges.size} times")
     period = float(np.median(np.diff(edges)))
     margins = []
-    for held, q in zip(inputs, outputs):
+    for held, (out_a, out_b) in zip(inputs, outputs):
+        split = np.abs(out_a - out_b)
         for edge in edges:
             if edge + period > time[-1]:
                 break
@@ -75,22 +77,24 @@ def latch_margins(time, clk_latch, inputs, outputs, smallest=SMALLEST_INPUT):
             if abs(start) < smallest:
                 continue
             window = (time > edge) & (time < edge + period)
-            changes = np.concatenate([crossings(time[window], q[window], high / 2, rising) for rising in (True, False)])
-            if not changes.size:
-                continue
             reversed_at = crossings(time[window], held[window] * np.sign(start), 0.0, rising=False)
-            if reversed_at.size:
-                margins.append(reversed_at[0] - changes.min())
+            if not reversed_at.size:
+                continue
+            regenerated = crossings(time[window], split[window], high / 2, rising=True)
+            if not regenerated.size:
+                raise MeasureError(f"a latch with {start * 1e3:.1f} mV at its input did not regenerate "
+                                   f"in the cycle after {edge * 1e9:.3f} ns")
+            margins.append(reversed_at[0] - regenerated[0])
     if not margins:
-        raise MeasureError("no latch changed its decision on an input that counts and then saw it reversed")
+        raise MeasureError("no latch input of at least the smallest that the next track reversed")
     return np.array(margins)
 
 
 def latch_figures(path):
-    names = ["clk_latch"] + [f"{side}{k}" for k in range(1, CHANNELS + 1) for side in ("inp", "inn", "q")]
+    names = ["clk_latch"] + [f"{side}{k}" for k in range(1, CHANNELS + 1) for side in ("inp", "inn", "outa", "outb")]
     time, columns = read_table(path, names)
     inputs = [columns[f"inp{k}"] - columns[f"inn{k}"] for k in range(1, CHANNELS + 1)]
-    outputs = [columns[f"q{k}"] for k in range(1, CHANNELS + 1)]
+    outputs = [(columns[f"outa{k}"], columns[f"outb{k}"]) for k in range(1, CHANNELS + 1)]
     margins = latch_margins(time, columns["clk_latch"], inputs, outputs)
     return {"latch_margin_ps": float(margins.min()) * 1e12, "latch_decisions_timed": margins.size}
 

@@ -333,8 +333,29 @@ def noise_deck(header, netlist, level, channel=NOISE_CHANNEL):
     return "\n".join(lines) + "\n"
 
 
+def latch_input_device(text):
+    """Instance name, as ngspice writes it, of the latch's input nfet on inp: XMinp in the schematic, a
+    number in an extraction, found by its gate on the port inp."""
+    inside, found = False, []
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == "latch"
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "Xx" and len(words) > 5 and words[2] == "inp" and "nfet" in words[5]:
+            found.append(words[0].lower())
+    if len(found) != 1:
+        raise BenchError(f"the latch has {len(found)} nfets with their gate on inp, not one")
+    return found[0]
+
+
 def latch_noise_deck(header, netlist, common_mode):
     """One latch with both inputs at the preamp2 output common mode, and the ladder for its string current."""
+    device = latch_input_device(Path(netlist).read_text())
+    gm = f"@m.xlat.{device}.msky130_fd_pr__nfet_01v8[gm]"
     lines = ["model: one latch with equal inputs, for the noise of its input pair, and the ladder",
              f".include {header}", f".include {netlist}",
              "Vdda vdda 0 {vdd}", f"Vin in 0 {common_mode:.6f}",
@@ -342,10 +363,10 @@ def latch_noise_deck(header, netlist, common_mode):
              "Xlat in in clk 0 q vdda 0 latch",
              "Vrefh vrefh 0 1.5625", "Vrefl vrefl 0 0.9375", f"Xladder vrefh vrefl {TAPS} ladder",
              ".control", "set num_threads=1", "set wr_singlescale",
-             "save clk xlat.outa xlat.outb @m.xlat.xminp.msky130_fd_pr__nfet_01v8[gm] vrefh#branch",
+             f"save clk xlat.outa xlat.outb {gm} vrefh#branch",
              "tran 2p 0.8n",
              "let string_current = -vrefh#branch[0]", 'echo "string_current $&string_current"',
-             "wrdata pair.txt v(clk) v(xlat.outa) v(xlat.outb) @m.xlat.xminp.msky130_fd_pr__nfet_01v8[gm]",
+             f"wrdata pair.txt v(clk) v(xlat.outa) v(xlat.outb) {gm}",
              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -83,9 +83,10 @@ def test_a_missing_or_short_record_fails(tmp_path):
 
 def latch_record(decide=150e-12, reverse=450e-12, held=0.05, cycles=5):
     """clk_latch rises at each multiple of PERIOD. The input holds +-held (alternating
-    sign each cycle, so q changes every cycle), q crosses half VDD decide after the
-    edge, and the input swings to the other sign over 200 ps, crossing zero reverse
-    after the edge. A 4 mV kick at 60 ps stands in for the clock's kickback."""
+    sign each cycle), one StrongARM output falls over 100 ps so that the two lie half
+    VDD apart decide after the edge, and the input swings to the other sign over
+    200 ps, crossing zero reverse after the edge. A 4 mV kick at 60 ps stands in for
+    the clock's kickback."""
     time = np.arange(0.0, cycles * PERIOD + PERIOD / 2, STEP)
     phase = np.mod(time, PERIOD)
     cycle = np.floor(time / PERIOD).astype(int)
@@ -93,8 +94,11 @@ def latch_record(decide=150e-12, reverse=450e-12, held=0.05, cycles=5):
     sign = np.where(cycle % 2 == 0, 1.0, -1.0)
     kick = 4e-3 * ((phase > 60e-12) & (phase < 90e-12))
     inputs = sign * (held * np.clip(1 - (phase - reverse + 100e-12) / 100e-12, -1, 1) - kick)
-    q = np.where(phase >= decide, np.where(sign > 0, VDD, 0.0), np.where(sign > 0, 0.0, VDD))
-    return time, clk_latch, [inputs], [q]
+    falling = VDD * np.clip(1 - (phase - decide + 50e-12) / 100e-12, 0.0, 1.0)
+    falling = np.where(phase < PERIOD / 2, falling, VDD)
+    out_a = np.where(sign > 0, VDD, falling)
+    out_b = np.where(sign > 0, falling, VDD)
+    return time, clk_latch, [inputs], [(out_a, out_b)]
 
 
 def test_latch_margin_known_answer():
@@ -103,15 +107,15 @@ def test_latch_margin_known_answer():
     assert np.allclose(margins, 300e-12, atol=3e-12)
 
 
-def test_a_late_decision_reads_negative():
+def test_a_late_regeneration_reads_negative():
     margins = clocks.latch_margins(*latch_record(decide=500e-12, reverse=350e-12))
     assert np.allclose(margins, -150e-12, atol=3e-12)
 
 
 def test_the_worst_channel_sets_the_figure_in_either_order():
-    time, clk_latch, early_in, early_q = latch_record(decide=150e-12)
-    _, _, late_in, late_q = latch_record(decide=300e-12)
-    for inputs, outputs in ((early_in + late_in, early_q + late_q), (late_in + early_in, late_q + early_q)):
+    time, clk_latch, early_in, early_out = latch_record(decide=150e-12)
+    _, _, late_in, late_out = latch_record(decide=300e-12)
+    for inputs, outputs in ((early_in + late_in, early_out + late_out), (late_in + early_in, late_out + early_out)):
         assert clocks.latch_margins(time, clk_latch, inputs, outputs).min() == pytest.approx(150e-12, abs=3e-12)
 
 
@@ -124,3 +128,9 @@ def test_an_input_that_is_never_reversed_fails():
     time, clk_latch, inputs, outputs = latch_record()
     with pytest.raises(MeasureError):
         clocks.latch_margins(time, clk_latch, [np.abs(inputs[0])], outputs)
+
+
+def test_a_latch_that_never_regenerates_fails():
+    time, clk_latch, inputs, _ = latch_record()
+    with pytest.raises(MeasureError):
+        clocks.latch_margins(time, clk_latch, inputs, [(np.full(time.size, VDD), np.full(time.size, VDD))])

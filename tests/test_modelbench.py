@@ -352,3 +352,29 @@ def test_widening_passes_of_the_clocked_check():
                 errors[channel] = width
         open_channels = [channel for channel in open_channels if channel not in errors]
     assert errors == {1: 0.15, 2: 0.10} and open_channels == [3]
+
+
+# LATCH INPUT DEVICE
+
+LATCH_SCHEMATIC = """.subckt preamp2 inp inn outp outn nbias vdda vss
+XM1 outn inp s vss sky130_fd_pr__nfet_01v8 w=10 l=0.45
+.ends preamp2
+.subckt latch inp inn clk pd q vdda vss
+XMtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15
+XMinp xa inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
+XMinn xb inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
+.ends latch
+"""
+
+
+def test_latch_input_device_in_the_schematic_and_an_extraction():
+    assert modelbench.latch_input_device(LATCH_SCHEMATIC) == "xminp"
+    extracted = LATCH_SCHEMATIC.replace("XMinp xa inp", "X25 xa inp").replace("XMinn xb inn", "X0 xb inn")
+    assert modelbench.latch_input_device(extracted) == "x25"
+
+
+def test_latch_input_device_must_be_one():
+    with pytest.raises(modelbench.BenchError):
+        modelbench.latch_input_device(LATCH_SCHEMATIC.replace("XMinp xa inp", "XMinp xa inn"))
+    with pytest.raises(modelbench.BenchError):
+        modelbench.latch_input_device(LATCH_SCHEMATIC.replace(".subckt latch", ".subckt other"))

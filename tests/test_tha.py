@@ -70,13 +70,14 @@ def write_files(folder, swap=False, drop=None, memory=(0.0, 0.0)):
 
 
 def write_latches(folder, t, clk_latch, decide=0.06, reverse=0.15):
-    """Every latch decides, alternately high and low, decide tclk after clk_latch rises, and
-    the next track reverses its 50 mV input reverse tclk after it."""
+    """Every StrongARM regenerates, alternately to either side, decide tclk after clk_latch
+    rises, and the next track reverses its 50 mV input reverse tclk after it."""
     phase = (t / TCLK - 0.55) % 1
     sign = np.where(np.floor(t / TCLK - 0.55) % 2 == 0, 1.0, -1.0)
     held = sign * 0.05 * np.clip(1 - (phase - reverse) / 0.02, -1, 1)
-    q = np.where(phase >= decide, np.where(sign > 0, 1.8, 0.0), np.where(sign > 0, 0.0, 1.8))
-    columns = [clk_latch] + [column for _ in range(31) for column in (0.9 + held / 2, 0.9 - held / 2, q)]
+    falling = np.where(phase >= decide, 0.0, 1.8)
+    out_a, out_b = np.where(sign > 0, 1.8, falling), np.where(sign > 0, falling, 1.8)
+    columns = [clk_latch] + [column for _ in range(31) for column in (0.9 + held / 2, 0.9 - held / 2, out_a, out_b)]
     np.savetxt(folder / tha.LATCHES, np.column_stack([t] + columns), fmt="%.6g")
 
 
@@ -155,7 +156,7 @@ def test_figures_of_a_cubic_track_and_hold(tmp_path, monkeypatch, capsys):
     assert f["sine_gain"] == pytest.approx(GAIN + 3 * CUBIC * fs ** 2 / 4, rel=1e-3)
     assert f["step_error_lsb"] == pytest.approx(0, abs=1e-9)
     assert f["device_v_max"] == pytest.approx(2.3, abs=1e-6)
-    # the input crosses zero 0.02 tclk after its swing starts, 0.11 tclk after the decision
+    # the input crosses zero 0.02 tclk after its swing starts, 0.11 tclk after the regeneration
     assert f["latch_margin_ps"] == pytest.approx(0.11 * TCLK * 1e12, abs=12)
 
 

@@ -62,7 +62,7 @@ The ramp decks run without ngspice's device bypass, which moved the last thresho
 
 The SNDR comes from the error and noise model (murflash/model.py), which the model testbench (murflash/modelbench.py) runs once for every sample and corner. Each run simulates its own seed's DC thresholds (array and second-preamplifier sweep, latch bisection), a short T/H run with the array as its load, the settling of the array and second preamplifiers at the latch decision and .noise of one channel, and the model quantises a coherent 4096-point sine at 139.97 MHz, 0.5 dB below the corner's own full scale, with 1 ps rms jitter. The threshold errors of each sample (mismatch and settling) set most of the loss. At ss_hot sample 1, the worst run, a quantiser with the same end thresholds reads 31.27 dB, its own thresholds alone 29.90 dB, the T/H's gain and distortion alone 31.15 dB, and jitter, the comparator noise (0.43 to 0.52 mV rms at the array over the runs, an estimate from .noise) and the 4kTR ladder noise (under 0.08 mV) each cost under 0.02 dB (`python3 -m murflash.model blocks.json` on that run's block results). At tt without mismatch the testbench checks the model's thresholds against the clocked converter on transistors at 300 MS/s, one input level at a time, and every channel agrees within 0.10 LSB.
 
-The output latches are held reset by the bias's latch_reset line in power-down and until a replica tail unit on nbias carries about 70 % of its final current, so every code reads the power-down code 0 until the first right code. The encoder's reset is asserted at once and released through two flops on clk_dig, so rst_n needs no timing from the chip.
+The output latches are held reset by the bias's latch_reset line in power-down and until a replica tail unit on nbias carries about 70 % of its final current, so every code reads the power-down code 0 until the first right code. On entry pd sets latch_reset directly, and the bias's power-down switches take pd three slow inverters later, so the latches are reset before the tails fall and pd may rise at any phase of a running clock. The encoder's reset is asserted at once and released through two flops on clk_dig, so rst_n needs no timing from the chip.
 
 The converter's own full scale, from the end thresholds of the CI ramps (`ramp.full_scale_vpp`), is 1.83 Vpp at tt, 1.68 Vpp at ss_cold, 1.74 Vpp at ss_hot and 1.98 Vpp at ff_hot. The ramp spans 2.10 V in 156 steps and 160 samples are read from it (the first two of each part hold the reset code and are left out), which gives 3.9 samples a code at ss_cold and more elsewhere, so each threshold is read to within 0.12 to 0.13 LSB. The sine peaks at 1.0 V, slightly above full scale at tt, so that every code is reached.
 

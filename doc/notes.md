@@ -44,6 +44,9 @@ Each entry is a failure met while building the first converter, with its cause a
 
 - **The track's arrival at the latch read 5 to 70 ps after clk_latch.** A latch input moving by 5 mV was taken as the arrival of the next track, but the clock edge and the regeneration kick the input by that much on their own, so the T/H testbench read margins of -205 ps at ss_hot. The arrival is now the input reversing its sign, which a kick of a few mV cannot do to an input of 10 mV or more, and the margin reads 114 to 204 ps over the corners.
 
+- **The latch margin read -170 ps at ss_hot with the drawn latch.** The first figure timed each decision at q, which with the drawn wiring comes 0.1 to 0.3 ns after the StrongARM has regenerated, because the set and clear path and its wiring follow. The track can only overturn a decision before regeneration, so the figure now times the StrongARM's two outputs reaching half VDDA apart.
+- **The model bench lost the latch's input device.** Its latch noise deck read the transconductance of xminp by name, which the extraction numbers, so every sample failed. The deck now finds the nfet whose gate is on inp in the netlist that it runs.
+
 ## Encoder
 
 - **All codes read 0 in co-simulation.** With one 33-bit input vector, the vlnggen shim set bits with a plain int shift, so bits 31 and 32 overwrote each other. The wrapper now takes two vectors (2 and 31 bits) and a testbench checks the bit order.
@@ -84,6 +87,8 @@ Each entry is a failure met while building the first converter, with its cause a
 
 - **The sample before the power-down entry read 0.** The wake-up post took every sample taken before pd rose as awake, but a sample taken less than a period before the entry is decided after it, when the latches are already reset. The awake record now ends one period before the entry, and that sample counts as an entry code only if it is neither 0 nor within a code of the awake code.
 - **The ramp read the full scale 3 % narrow at the slow corners.** The decks read the input at the pins, behind the 50 ohm source resistors, and each track starts from zero difference, so at the sampling edge the pins were still 2.7 % under the source at ss_hot. The decks now read the sources, and a pytest case fails on a deck that reads the pins.
+
+- **The T/H testbench stalled at tt for over 20 minutes.** Source stepping failed and ngspice's transient operating point did not end once the latches and level shifters were drawn, and at ss_cold the same fallback left the first held samples 10 to 25 mV off, which read as a step error of 0.158 LSB. The bias carries a .nodeset of its running values, with which the transient operating point of the same deck ended within a minute.
 
 ## Array layout
 
