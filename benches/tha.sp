@@ -5,7 +5,7 @@ tha bench: held common mode, gain, step settling, HD3 and device voltages, behin
 .param fullscale=0.95
 .param vicm=0.9
 .param tstep=0.5n
-.param warmup=3
+.param warmup=6
 .param cycles=3
 .param nsine=64
 .param sinebin=29

@@ -42,7 +42,7 @@ A positive input difference gives a high code, and the code is offset binary (co
 | vrefh, vrefl | 1.5625 V and 0.9375 V, so one LSB is 31.25 mV differential at the array |
 | input source | 50 ohm on each side, as in every testbench |
 
-The full scale at the pins is 1 Vpp at the array divided by the T/H gain, so it moves with the corner. The table below gives it for each locked corner, from the end thresholds of that corner's whole-converter ramp (32 codes over the span of the 30 steps between the first and last threshold).
+The full scale at the pins is 1 Vpp at the array divided by the T/H gain, so it moves with the corner. The table below gives it for each locked corner, from the end thresholds of that corner's whole-converter ramp (32 codes over the span of the 30 steps between the first and last threshold), with the input read at the source. The model's own full scale, from each sample's thresholds referred to the pins through the T/H's DC gain, cubic term and memory, agrees with it within 1.5 % at every corner, and the model's sine is set 0.5 dB under that figure.
 
 <!-- BEGIN conditions -->
 | corner | process | VDDA | VDDD | temperature | resistors and capacitors | input full scale |
@@ -55,7 +55,7 @@ The full scale at the pins is 1 Vpp at the array divided by the T/H gain, so it 
 
 ### Driving the input
 
-Each track phase starts from a zero difference, because the hold switch, which shorts the top plates of the sampling capacitors in hold, stays on for 0.18 to 0.30 ns after the input switches close. The driver therefore sees the discharged capacitors, and for that time a short between vinp and vinn, at the start of every track phase. In the T/H testbench at tt the pins dip from 1.14 to 0.58 V differential. The held sample is not affected as long as the source settles within the track phase, which the T/H rows check with 50 ohm on each side.
+Each track phase starts from a zero difference, because the hold switch, which shorts the top plates of the sampling capacitors in hold, stays on for 0.18 to 0.30 ns after the input switches close. The driver therefore sees the discharged capacitors, and for that time a short between vinp and vinn, at the start of every track phase. In the T/H testbench at tt the pins dip from 1.14 to 0.58 V differential. The held sample is not affected as long as the source settles within the track phase, which the T/H rows check with 50 ohm on each side. Every input level in this note is the source's own level, which is also the level the pins settle to. At the sampling edge the pins of a 50 ohm source are still up to 3 % under it at the slow corners, so a full scale read at the pins at that instant is narrower than the converter's.
 
 ### Power-down, wake-up and reset
 
