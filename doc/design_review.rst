@@ -185,8 +185,8 @@ The model landing was read the same way, from the model and its testbench, the l
    * - R25
      - ``clock_hold_close`` timed gb against g2n at half VDDA, two inverter delays that hold whatever the design does, and the latch's decision against the start of track had no row. The clockgen and T/H testbenches loaded clk_latch with the latch sizes of an earlier version.
      - medium
-     - The hold switch is timed against the bottom-plate switches at the gate levels where each switches, from diode-connected copies of the switches at 0.1 uA x W/L. The hold switch turns on 120 to 240 ps after the bottom-plate switches turn off (schematic, ff_hot to ss_cold), later than the half-VDDA figure showed, because the lvt nfet needs its gate a threshold above the 0.9 V top plates. The decision of every latch in the T/H testbench is timed to q against the next track reversing its input. Both testbenches hold the 31 latches and level shifters as the converter has them.
-     - clockgen bench, row ``clock_hold_after_bottom`` (0 to 300 ps, with a measurement test on a late hold drive); T/H bench, row ``latch_track_margin`` (at least 0 ps, with measurement tests on a late decision and a kick that does not reverse the input)
+     - The hold switch is timed against the bottom-plate switches at the gate levels where each switches, from diode-connected copies of the switches at 0.1 uA x W/L. The hold switch turns on 120 to 240 ps after the bottom-plate switches turn off (schematic, ff_hot to ss_cold), later than the half-VDDA figure showed, because the lvt nfet needs its gate a threshold above the 0.9 V top plates. Every StrongARM's regeneration (its outputs half VDDA apart) in the T/H testbench is timed against the next track reversing its input, for inputs of at least 10 mV at the latch. Both testbenches hold the 31 latches and level shifters as the converter has them. With the drawn latch the margin is negative at the slow corners for inputs of 10 to 20 mV, so the row is open with its first attempt.
+     - clockgen bench, row ``clock_hold_after_bottom`` (0 to 300 ps, with a measurement test on a late hold drive); T/H bench, row ``latch_track_margin`` (at least 0 ps, with measurement tests on a late regeneration and a kick that does not reverse the input), open in signoff/pending
    * - R26
      - The ramp's end thresholds put the full scale at 1.675 Vpp at ss_cold, about 3 % under DC levels applied to the clocked converter.
      - medium

@@ -58,13 +58,13 @@ The design's own rows, held at every corner:
 | bias_tail_current_* (six samples, each corner's own window) | within 10 % | 84.7 to 88.7 uA at tt, 60.4 to 63.8 at ss_cold, 78.0 to 81.4 at ss_hot, 121.7 to 127.1 at ff_hot | each corner |
 | latch_decisions | 0 | 0 | every corner |
 
-The ramp decks run without ngspice's device bypass, which moved the last threshold of the ss_hot ramp to a best-fit INL of 0.364 LSB in the rehearsal of 2f26499. At ss_cold the row's margin, 0.026 LSB, is smaller than the ramp's read error of 0.12 LSB, and looser time-step control (trtol 3, outside CI) moved three of its 160 codes at code edges and read 0.307 LSB (doc/notes.md).
+The ramp decks run without ngspice's device bypass, which moved the last threshold of the ss_hot ramp in an earlier rehearsal. Every converter deck reads its input at the sources, ahead of the 50 ohm resistors, because at the slow corners the pins have not recovered from the track start's kickback by the sampling edge and read up to 3 % low, which had narrowed the ramp's full scale against DC levels (R26).
 
 The SNDR comes from the error and noise model (murflash/model.py), which the model testbench (murflash/modelbench.py) runs once for every sample and corner. Each run simulates its own seed's DC thresholds (array and second-preamplifier sweep, latch bisection), a short T/H run with the array as its load, the settling of the array and second preamplifiers at the latch decision and .noise of one channel, and the model quantises a coherent 4096-point sine at 139.97 MHz, 0.5 dB below the corner's own full scale, with 1 ps rms jitter. The threshold errors of each sample (mismatch and settling) set most of the loss. At ss_hot sample 1, the worst run, a quantiser with the same end thresholds reads 31.27 dB, its own thresholds alone 29.90 dB, the T/H's gain and distortion alone 31.15 dB, and jitter, the comparator noise (0.43 to 0.52 mV rms at the array over the runs, an estimate from .noise) and the 4kTR ladder noise (under 0.08 mV) each cost under 0.02 dB (`python3 -m murflash.model blocks.json` on that run's block results). At tt without mismatch the testbench checks the model's thresholds against the clocked converter on transistors at 300 MS/s, one input level at a time, and every channel agrees within 0.10 LSB.
 
 The output latches are held reset by the bias's latch_reset line in power-down and until a replica tail unit on nbias carries about 70 % of its final current, so every code reads the power-down code 0 until the first right code. On entry pd sets latch_reset directly, and the bias's power-down switches take pd three slow inverters later, so the latches are reset before the tails fall and pd may rise at any phase of a running clock. The encoder's reset is asserted at once and released through two flops on clk_dig, so rst_n needs no timing from the chip.
 
-The converter's own full scale, from the end thresholds of the CI ramps (`ramp.full_scale_vpp`), is 1.83 Vpp at tt, 1.68 Vpp at ss_cold, 1.74 Vpp at ss_hot and 1.98 Vpp at ff_hot. The ramp spans 2.10 V in 156 steps and 160 samples are read from it (the first two of each part hold the reset code and are left out), which gives 3.9 samples a code at ss_cold and more elsewhere, so each threshold is read to within 0.12 to 0.13 LSB. The sine peaks at 1.0 V, slightly above full scale at tt, so that every code is reached.
+The converter's own full scale, from the end thresholds of the CI ramps (`ramp.full_scale_vpp`), is FS_TT Vpp at tt, FS_SSC Vpp at ss_cold, FS_SSH Vpp at ss_hot and FS_FFH Vpp at ff_hot, within 1.5 % of the model's full scale from each sample's DC thresholds. The ramp spans 2.10 V in 156 steps and 160 samples are read from it (the first two of each part hold the reset code and are left out), which gives about four samples a code, so each threshold is read to within about 0.12 LSB. The sine peaks at 1.0 V, slightly above full scale at tt, so that every code is reached.
 
 `make plots` draws the plots below, and the datasheet's, from the last full run. Each title names the corner and sample that it shows.
 
@@ -99,10 +99,10 @@ make ramp400     # ramps at 400 MS/s at ss_cold and ss_hot, into doc/ramp400.md
 
 ## Runs outside CI
 
-- Supplies apart (doc/supplies_apart.md, `make supplies`, extracted array): with VDDA and VDDD at 1.62 and 1.98 V both ways, at ff_hot and ss_cold, every wake-up holds the power-down code 0 until the code is right (no stray code), wakes within 26.7 to 40.0 ns to code 19 for a 0.2 V input, and the power-down current stays at 3.46 uA (VDDA 1.62 V, VDDD 1.98 V) and 7.35 uA (1.98 V, 1.62 V) at ff_hot.
-- Crossed corners (doc/crossed_corners.md, `make crossed`): every block row holds at the six crossings (ss at -20 and 85 C with 1.98 V, ff at -20 and 85 C with 1.62 V, ss with low and ff with high resistors and capacitors) except two T/H rows. tha_device_voltage reaches 2.07 to 2.11 V wherever VDDA is 1.98 V at the slow corner and 2.003 V at ff_high_rc, and tha_common_mode reads 31.6 mV at ss_cold_hv against 30 mV. Both are listed in signoff/pending. The bias tail-current windows are each corner's own and do not apply at the crossings. The worst figures are DNL 0.29 LSB, INL 0.46 LSB and PSR 57.1 dB, T/H step error 0.049 LSB, bias release 42.5 ns, clock hold release 181 to 298 ps and level-shifter delay 208 ps.
-- 400 MS/s (doc/ramp400.md, `make ramp400`, extracted array): the ramps at 2.5 ns read no missing code, a code error of 1, a best-fit INL of 0.355 and 0.486 LSB and a full scale of 1.49 and 1.59 Vpp at ss_cold and ss_hot. The encoder misses 2.5 ns by 0.373 ns at the slow Liberty corner (doc/encoder_slack.md, `make slack-report`), so the mode needs one more register stage in the encoder.
-- Mismatch (doc/mismatch.md, `make mismatch`): over 100 seeds at ss_cold with the extracted array (joined fingers), the worst DNL is 0.47 LSB and the worst INL 0.46 LSB, so all 100 meet the specification's limits. The record says "schematic" because signoff names a run after its schematic cells, and each run's cells.spice holds the joined extraction.
+- Mismatch (doc/mismatch.md, `make mismatch`): over 100 seeds at ss_cold, with the array, ladder, preamp2 and latch simulated from their joined extractions, the worst DNL is 0.42 LSB and the worst INL 0.42 LSB, so all 100 meet the specification's limits. The record says "schematic" because signoff names a run after its schematic cells, and it also names the extractions that every sample's cells.spice holds.
+- Supplies apart (doc/supplies_apart.md, `make supplies`): with VDDA and VDDD at 1.62 and 1.98 V both ways, at ff_hot and ss_cold, every wake-up held the power-down code 0 until the code was right, woke within 26.7 to 40.0 ns and drew 3.46 and 7.35 uA in power-down at ff_hot. This record was committed in bee90f5, with the array drawn and the other blocks as schematics, and was not run again for the drawn quantiser or the new entry into power-down.
+- Crossed corners (doc/crossed_corners.md, `make crossed`): every block row held at the six crossings except tha_device_voltage (2.07 to 2.11 V wherever VDDA is 1.98 V at the slow corner) and tha_common_mode (31.6 mV at ss_cold_hv), both listed in signoff/pending. This record was also committed in bee90f5, before the quantiser was drawn, and was not run again.
+- 400 MS/s (doc/ramp400.md, `make ramp400`): the ramps at 2.5 ns read no missing code at ss_cold and ss_hot, and the encoder misses 2.5 ns by 0.373 ns at the slow Liberty corner (doc/encoder_slack.md), so the mode needs one more register stage in the encoder. The ramps were committed in 03cbaa4, before the quantiser was drawn, and were not run again.
 
 ## Layout
 
