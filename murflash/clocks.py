@@ -76,7 +76,9 @@ def latch_margins(time, clk_latch, inputs, outputs, smallest=SMALLEST_INPUT):
             start = np.interp(edge, time, held)
             if abs(start) < smallest:
                 continue
-            window = (time > edge) & (time < edge + period)
+            # from the last time point before the edge, so a fast latch that splits within one step still counts
+            first = max(int(np.searchsorted(time, edge)) - 1, 0)
+            window = slice(first, int(np.searchsorted(time, edge + period)))
             reversed_at = crossings(time[window], held[window] * np.sign(start), 0.0, rising=False)
             if not reversed_at.size:
                 continue

@@ -134,3 +134,14 @@ def test_a_latch_that_never_regenerates_fails():
     time, clk_latch, inputs, _ = latch_record()
     with pytest.raises(MeasureError):
         clocks.latch_margins(time, clk_latch, inputs, [(np.full(time.size, VDD), np.full(time.size, VDD))])
+
+
+def test_a_regeneration_within_one_time_step_of_the_edge_counts():
+    time, clk_latch, inputs, outputs = latch_record(decide=20e-12)
+    # keep one point in each 50 ps, so the outputs split between the point before the edge and the next one
+    coarse = np.unique(np.concatenate([np.flatnonzero(np.mod(time, 50e-12) < STEP / 2),
+                                       np.flatnonzero(np.abs(np.mod(time, PERIOD) - PERIOD / 2) < STEP)]))
+    coarse_outputs = [(a[coarse], b[coarse]) for a, b in outputs]
+    margins = clocks.latch_margins(time[coarse], clk_latch[coarse], [inputs[0][coarse]], coarse_outputs)
+    assert margins.size >= 3
+    assert np.all(margins > 350e-12)
