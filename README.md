@@ -5,9 +5,9 @@ murflash is a 5-bit, 300 MS/s flash ADC hard macro on SKY130 for the receive pat
 The datasheet, doc/datasheet.md, gives the pins, the operating conditions, every row with its worst figure, the power by block and the figure of merit, all generated from the last full sign-off run.
 
 ```
- vinp,vinn -->[ T/H ]--vhp,vhn (crossed)--> [ array: 31 + 2x4 averaging units, drawn ] --> [ preamp2 x31 ] --> [ StrongARM + SR x31 ] --LS--> t[30:0] --> [ encoder ] --> code[4:0]
- vcm ---------^                                ^ 78 taps                                                   ^ clk_latch                          ^ clk_dig
- vrefh,vrefl --> [ ladder: two res_generic_po strings of 40 segments ]
+ vinp,vinn -->[ T/H ]--vhp,vhn (crossed)--> [ array: 31 + 2x4 averaging units ] --> [ preamp2 x31 ] --> [ StrongARM + SR x31 ] --LS--> t[30:0] --> [ encoder ] --> code[4:0]
+ vcm ---------^                                ^ 78 taps                                                  ^ clk_latch                                ^ clk_dig
+ vrefh,vrefl --> [ ladder: two res_generic_po strings of 40 segments ]       array, ladder, preamp2, latch and LS drawn
  clk --> [ clockgen ] --> phi1, phi1e, clk_latch, clk_dig --LS--> VDDD
  pd --LS--> [ beta-multiplier bias, start-up, boost ] --> nbias to every tail; latch_reset holds every output latch reset in power-down and until the tails are up
 ```
@@ -128,7 +128,7 @@ Each drawn block has a planted layout slip that its LVS catches: an averaging re
 
 ## Testbenches
 
-Each ngspice run is one thread. Every simulation runs with the KLU solver and without gmin stepping, and with device bypass unless its deck turns it off (signoff/murflash.toml): bypass ran a 30 ns converter transient three times faster with the same time points and codes. The ramp decks, the model's clocked check and its T/H and settling decks turn bypass off, because it moved the ramp's last threshold at ss_hot and the T/H's fitted terms (the clocked check at tt read the same 0.10 LSB without it, outside CI, for 14 % more CPU), and the ramp and clocked decks take a hundred source steps to their operating point, as ten left the tt ramp's second part in ngspice's transient operating point (doc/notes.md). The model's .noise deck uses the sparse solver, which .noise needs. Wherever the encoder runs in d_cosim, ngspice sets trtol to 1, as it does beside any XSPICE device, and the converter decks keep that: trtol 3 ran a ramp about 22 % faster but moved codes at code edges. Each converter run holds about 1.3 GB. The minutes below are those of the CI rehearsal of b55a28f on this machine (8 cores of an Intel Xeon at 2.0 GHz, 23 GB), taken from the first and last file that signoff wrote in each run's folder (`python3 scripts/bench_minutes.py build/signoff/murflash`), so they are wall minutes under load. The ramp, the sine and the model's clocked check run as two parts side by side, so up to 13 ngspice runs share the 8 cores for the first 20 minutes. The ramp, sine and model commands print the CPU time of their ngspice runs (`cpu_minutes`), which the last column gives for them; for the other benches it gives the wall minutes.
+Each ngspice run is one thread. Every simulation runs with the KLU solver and without gmin stepping, and with device bypass unless its deck turns it off (signoff/murflash.toml): bypass ran a 30 ns converter transient three times faster with the same time points and codes. The ramp decks, the model's clocked check and its T/H and settling decks turn bypass off, because it moved the ramp's last threshold at ss_hot and the T/H's fitted terms (the clocked check at tt read the same 0.10 LSB without it, outside CI, for 14 % more CPU), and every deck takes a hundred source steps to its operating point, as ten left the tt ramp's second part and a model T/H deck at ss_cold in ngspice's transient operating point (doc/notes.md). Where source stepping still fails, the transient operating point starts from a .nodeset of the bias's running values in cells/bias.spice, without which a T/H deck with the drawn latches stalled there for over 20 minutes. The model's .noise deck uses the sparse solver, which .noise needs. Wherever the encoder runs in d_cosim, ngspice sets trtol to 1, as it does beside any XSPICE device, and the converter decks keep that: trtol 3 ran a ramp about 22 % faster but moved codes at code edges. Each converter run holds about 1.3 GB. The minutes below are those of the CI rehearsal of b55a28f on this machine (8 cores of an Intel Xeon at 2.0 GHz, 23 GB), taken from the first and last file that signoff wrote in each run's folder (`python3 scripts/bench_minutes.py build/signoff/murflash`), so they are wall minutes under load. The ramp, the sine and the model's clocked check run as two parts side by side, so up to 13 ngspice runs share the 8 cores for the first 20 minutes. The ramp, sine and model commands print the CPU time of their ngspice runs (`cpu_minutes`), which the last column gives for them; for the other benches it gives the wall minutes.
 
 | testbench | rows | runs | wall minutes a run | CPU minutes |
 |---|---|---|---|---|

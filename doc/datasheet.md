@@ -5,9 +5,9 @@ murflash is a 5-bit, 300 MS/s flash ADC hard macro on SKY130. It digitises the e
 ## Block diagram
 
 ```
- vinp,vinn -->[ T/H ]--vhp,vhn (crossed)--> [ array: 31 + 2x4 averaging units, drawn ] --> [ preamp2 x31 ] --> [ StrongARM + SR x31 ] --LS--> t[30:0] --> [ encoder ] --> code[4:0]
- vcm ---------^                                ^ 78 taps                                                   ^ clk_latch                          ^ clk_dig
- vrefh,vrefl --> [ ladder: two res_generic_po strings of 40 segments ]
+ vinp,vinn -->[ T/H ]--vhp,vhn (crossed)--> [ array: 31 + 2x4 averaging units ] --> [ preamp2 x31 ] --> [ StrongARM + SR x31 ] --LS--> t[30:0] --> [ encoder ] --> code[4:0]
+ vcm ---------^                                ^ 78 taps                                                  ^ clk_latch                                ^ clk_dig
+ vrefh,vrefl --> [ ladder: two res_generic_po strings of 40 segments ]       array, ladder, preamp2, latch and LS drawn
  clk --> [ clockgen ] --> phi1, phi1e, clk_latch, clk_dig --LS--> VDDD
  pd --LS--> [ beta-multiplier bias, start-up, boost ] --> nbias to every tail; latch_reset holds every output latch reset in power-down and until the tails are up
 ```
