@@ -10,23 +10,24 @@ signoff sim signoff/murflash.toml powerdown wakeup --corner ff_hot,ss_cold --at 
 |---|---|---|---|---|---|---|---|---|
 | wakeup | ff_hot vdd=1.62 vddd=1.98 |  |  |  | 40.002 | 19 | 0 | 0 |
 | wakeup | ss_cold vdd=1.62 vddd=1.98 |  |  |  | 40.002 | 19 | 0 | 0 |
-| powerdown | ff_hot vdd=1.62 vddd=1.98 | 3.4557 | 3.3434 | 0.11232 |  |  |  |  |
-| powerdown | ss_cold vdd=1.62 vddd=1.98 | 0.0050845 | 0.0017222 | 0.0033624 |  |  |  |  |
-| wakeup | ff_hot vdd=1.98 vddd=1.62 |  |  |  | 30.002 | 19 | 0 | 0 |
+| powerdown | ff_hot vdd=1.62 vddd=1.98 | 3.4559 | 3.342 | 0.11396 |  |  |  |  |
+| powerdown | ss_cold vdd=1.62 vddd=1.98 | 0.10804 | 0.10526 | 0.002775 |  |  |  |  |
+| wakeup | ff_hot vdd=1.98 vddd=1.62 |  |  |  | 36.669 | 19 | 0 | 0 |
 | wakeup | ss_cold vdd=1.98 vddd=1.62 |  |  |  | 26.669 | 19 | 0 | 0 |
-| powerdown | ff_hot vdd=1.98 vddd=1.62 | 7.3543 | 7.2826 | 0.071639 |  |  |  |  |
-| powerdown | ss_cold vdd=1.98 vddd=1.62 | 0.0039823 | 0.0024407 | 0.0015416 |  |  |  |  |
+| powerdown | ss_cold vdd=1.98 vddd=1.62 | -0.087987 | -0.091269 | 0.0032815 |  |  |  |  |
 
 ## Rows
 
 - wakeup: met on the schematic: 40.002 ns (at most 100) at ff_hot vdd=1.62 vddd=1.98; 2 values from 40.002 to 40.002
-- powerdown_current: met on the schematic: 3.45572 uA (at most 10) at ff_hot vdd=1.62 vddd=1.98; 2 values from 0.0050845 to 3.4557
+- powerdown_current: met on the schematic: 3.45593 uA (at most 10) at ff_hot vdd=1.62 vddd=1.98; 2 values from 0.10804 to 3.4559
 - wakeup_final_code: met on the schematic: 0 codes (at most 1) at ff_hot vdd=1.62 vddd=1.98; 2 values from 0 to 0
 - wakeup_stray_codes: met on the schematic: 0 codes (at most 0) at ff_hot vdd=1.62 vddd=1.98; 2 values from 0 to 0
-- wakeup: met on the schematic: 30.0022 ns (at most 100) at ff_hot vdd=1.98 vddd=1.62; 2 values from 26.669 to 30.002
-- powerdown_current: met on the schematic: 7.35426 uA (at most 10) at ff_hot vdd=1.98 vddd=1.62; 2 values from 0.0039823 to 7.3543
+- wakeup_entry_codes: met on the schematic: 0 codes (at most 0) at ff_hot vdd=1.62 vddd=1.98; 2 values from 0 to 0
+- wakeup: met on the schematic: 36.6689 ns (at most 100) at ff_hot vdd=1.98 vddd=1.62; 2 values from 26.669 to 36.669
+- powerdown_current: not measured: 1 of 2 runs gave no value: at ff_hot vdd=1.98 vddd=1.62, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 5 more; see build/supplies_high_low/spec/powerdown/ff_hot_vdd_1.98_vddd_1.62/run.log
 - wakeup_final_code: met on the schematic: 0 codes (at most 1) at ff_hot vdd=1.98 vddd=1.62; 2 values from 0 to 0
 - wakeup_stray_codes: met on the schematic: 0 codes (at most 0) at ff_hot vdd=1.98 vddd=1.62; 2 values from 0 to 0
+- wakeup_entry_codes: met on the schematic: 0 codes (at most 0) at ff_hot vdd=1.98 vddd=1.62; 2 values from 0 to 0
 
-Not a sign-off. Schematic of clockgen, lshift, bias, tha, ladder and 19 more; runs in build/supplies_low_high/spec
-Not a sign-off. Schematic of clockgen, lshift, bias, tha, ladder and 19 more; runs in build/supplies_high_low/spec
+Not a sign-off. Schematic of clockgen, bias, tha, sky130_fd_sc_hd__xor2_1, sky130_fd_sc_hd__maj3_1 and 16 more; runs in build/supplies_low_high/spec
+Not a sign-off. Schematic of clockgen, bias, tha, sky130_fd_sc_hd__xor2_1, sky130_fd_sc_hd__maj3_1 and 16 more; runs in build/supplies_high_low/spec
