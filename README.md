@@ -14,57 +14,60 @@ The datasheet, doc/datasheet.md, gives the pins, the operating conditions, every
 
 ## Results
 
-Figures from `signoff run signoff/murflash.toml` through `.ci/run` on a clean clone of commit b55a28f with ../shared beside it (the CI rehearsal), except where the run column says otherwise. That run ended SIGNOFF OPEN: every row is met except tha_device_voltage, which is listed as out of reach with its attempts. Every bench that holds the averaging array simulates its capacitance extraction from the drawn layout, with joined fingers, and the other blocks are schematics with junction areas and estimated wire loads. Mismatch rows hold six fixed-seed samples at each of the four locked corners (tt, ss_cold, ss_hot, ff_hot).
+Figures from `signoff run signoff/murflash.toml` through `.ci/run` on a clean clone of commit 405181e with ../shared beside it (the CI rehearsal), except where the run column says otherwise. That run ended SIGNOFF OPEN: every row is met except tha_device_voltage, which is listed as out of reach with its attempts, and latch_track_margin, which is open with two attempts. Every bench simulates the capacitance extraction of each drawn block that it holds (array, ladder, preamp2, latch and level shifter, with joined fingers), and the T/H, clock generator and bias are schematics with junction areas and estimated wire loads. Mismatch rows hold six fixed-seed samples at each of the four locked corners (tt, ss_cold, ss_hot, ff_hot).
 
 | row | limit | worst figure | where | source | run |
 |---|---|---|---|---|---|
-| ramp_codes_typical (missing codes) | 0 | 0 (code error 1) | tt | extracted array, encoder in d_cosim | CI |
-| sine_codes_typical (missing codes) | 0 | 0 (128 samples, 59 cycles, at least 2 hits a code) | tt | extracted array, encoder in d_cosim | CI |
-| no_missing_code | 0 at every corner | 0 at every corner, at least 3 hits a code | all four | extracted array | CI |
-| dnl | 0.5 LSB | 0.28 LSB | ss_cold sample 1 | extracted array, DC sweep and latch bisection | CI |
-| inl | 0.6 LSB | 0.46 LSB | ff_hot sample 1 | extracted array | CI |
-| sndr | 27 dB min | 29.72 dB (29.72 to 30.56 over the 24 samples) | ss_hot sample 1 | model, parameters from same-corner block runs of each sample, comparator noise an estimate | CI |
-| model_thresholds | 0.15 LSB | 0.10 LSB (bins of 0.05 LSB) | tt | model against the clocked converter, extracted array | CI |
-| psr | 40 dB min | 49.8 dB | ss_cold sample 2 | extracted array, AC | CI |
-| wakeup | 100 ns | 43.3 ns | ss_hot | extracted array | CI |
-| powerdown_current | 10 uA | 6.59 uA | ff_hot | extracted array, encoder cells | CI |
-| power | 40 mW | 23.0 mW (VDDA 20.7, VDDD 1.29, references 1.00) | tt | extracted array, encoder cells | CI |
-| bias_startup_release | 100 ns | 43.3 ns | ss_cold | schematic | CI |
-| bias_startup_ramp | 0.99 min | 1.000 | every corner | schematic | CI |
+| ramp_codes_typical (missing codes) | 0 | 0 (code error 1) | tt | extracted quantiser, encoder in d_cosim | CI |
+| sine_codes_typical (missing codes) | 0 | 0 (128 samples, 59 cycles, at least 2 hits a code) | tt | extracted quantiser, encoder in d_cosim | CI |
+| no_missing_code | 0 at every corner | 0 at every corner, at least 4 hits a code | all four | extracted quantiser | CI |
+| dnl | 0.5 LSB | 0.33 LSB | ff_hot sample 3 | extracted quantiser, DC sweep and latch bisection | CI |
+| inl | 0.6 LSB | 0.37 LSB | ss_cold sample 2 | extracted quantiser | CI |
+| sndr | 27 dB min | 30.49 dB (30.49 to 31.15 over the 24 samples) | ss_cold sample 3 | model, parameters from same-corner block runs of each sample, comparator noise an estimate | CI |
+| model_thresholds | 0.15 LSB | 0.10 LSB (bins of 0.05 LSB) | tt | model against the clocked converter, extracted quantiser | CI |
+| psr | 40 dB min | 67.3 dB | ff_hot sample 5 | extracted array and preamp2, AC | CI |
+| wakeup | 100 ns | 43.3 ns | ss_hot | extracted quantiser | CI |
+| powerdown_current | 10 uA | 7.44 uA | ff_hot | extracted quantiser, encoder cells | CI |
+| power | 40 mW | 24.8 mW (VDDA 22.5) | tt | extracted quantiser, encoder cells | CI |
+| bias_startup_release | 100 ns | 45.8 ns | ss_cold sample 4 | schematic | CI |
+| bias_startup_ramp | 0.99 min | 0.999 | ss_cold | schematic | CI |
 | encoder_bench (failures) | 0 | 0 | | RTL with reset synchroniser, Verilator | CI |
 | encoder_reset (unknown bits) | 0 | 0 | | RTL with reset synchroniser, Icarus | CI |
 | encoder_setup_slack | 0 ns min | +0.457 ns | ss_n40C_1v60, 5 % derate | routed netlist | CI |
 | encoder_hold_slack | 0 ns min | +0.161 ns | ff_n40C_1v95, 5 % derate | routed netlist | CI |
 | encoder_route (violations) | 0 | 0 | | routed netlist | CI |
-| sndr_stretch (stretch) | 29 dB min | 29.72 dB | ss_hot sample 1 | model | CI |
-| no_missing_code_400 (stretch) | 0 | 0 in simulation, but the encoder misses 2.5 ns by 0.373 ns at ss_n40C_1v60, so the mode fails | ss_cold, ss_hot | extracted array, encoder in d_cosim, routed encoder netlist | make ramp400, outside CI |
+| sndr_stretch (stretch) | 29 dB min | 30.49 dB | ss_cold sample 3 | model | CI |
+| no_missing_code_400 (stretch) | 0 | 0 in simulation, but the encoder misses 2.5 ns by 0.373 ns at ss_n40C_1v60, so the mode fails | ss_cold, ss_hot | extracted array, encoder in d_cosim, routed encoder netlist | make ramp400 on 03cbaa4, outside CI |
 
 The design's own rows, held at every corner:
 
 | row | limit | worst figure | where |
 |---|---|---|---|
 | ramp_code_error | 1 code | 1 | every corner |
-| ramp_inl_fit (best-fit INL at the pins) | 0.3 LSB | 0.274 LSB (tt 0.156, ss_hot 0.183, ff_hot 0.191), each threshold read to within 0.12 LSB | ss_cold |
+| ramp_inl_fit (best-fit INL at the pins) | 0.3 LSB | 0.252 LSB (tt 0.188, ss_cold 0.192, ff_hot 0.183), each threshold read to within about 0.12 LSB | ss_hot |
 | wakeup_final_code | 1 code | 0 | every corner |
 | wakeup_stray_codes | 0 codes | 0 | every corner |
-| tha_common_mode | 30 mV | 16.4 mV | ss_cold |
-| tha_hd3 | -40 dBc | -45.1 dBc | ss_cold, 136 MHz through 50 ohm |
-| tha_step_settling | 0.1 LSB | 0.079 LSB | ss_hot |
-| tha_device_voltage | 1.98 V | 2.003 V, missed, out of reach after four recorded attempts | ff_hot |
+| wakeup_entry_codes | 0 codes | 0 | every corner |
+| bias_entry_reset_lead (reset up before the tails lose a tenth) | 0 ps min | 230 ps | ss_hot sample 2 |
+| tha_common_mode | 30 mV | 17.5 mV | ss_cold |
+| tha_hd3 | -40 dBc | -44.8 dBc | ss_cold, 136 MHz through 50 ohm |
+| tha_step_settling | 0.1 LSB | 0.096 LSB | ss_hot |
+| tha_device_voltage | 1.98 V | 2.032 V, missed, out of reach after four recorded attempts | ff_hot |
 | clock_sampling_order (gb before ck and ckb) | 0 ps min | 45 ps | ff_hot |
-| clock_hold_close (g2n after gb) | 0 ps min | 94 ps | ff_hot |
+| clock_hold_after_bottom (hold switch on after the bottom-plate switches are off, at their own levels) | 0 to 300 ps | 120 to 238 ps | ff_hot, ss_cold |
 | clock_hold_release (g2n after gb and ck) | 100 to 500 ps | 181 to 298 ps | ff_hot, ss_cold |
-| lshift_delay_apart | 400 ps | 208 ps | ss_hot |
-| bias_tail_current_* (six samples, each corner's own window) | within 10 % | 84.7 to 88.7 uA at tt, 60.4 to 63.8 at ss_cold, 78.0 to 81.4 at ss_hot, 121.7 to 127.1 at ff_hot | each corner |
+| latch_track_margin (regeneration before the next track reverses the input) | 0 ps min | -381 ps (tt -109, ss_cold +119, ff_hot +146), missed, open with two recorded attempts | ss_hot |
+| lshift_delay_apart | 400 ps | 271 ps | ss_cold |
+| bias_tail_current_* (six samples, each corner's own window) | within 10 % | 85.2 to 89.5 uA at tt, 61.1 to 64.7 at ss_cold, 78.9 to 82.5 at ss_hot, 122.7 to 127.9 at ff_hot | each corner |
 | latch_decisions | 0 | 0 | every corner |
 
 The ramp decks run without ngspice's device bypass, which moved the last threshold of the ss_hot ramp in an earlier rehearsal. Every converter deck reads its input at the sources, ahead of the 50 ohm resistors, because at the slow corners the pins have not recovered from the track start's kickback by the sampling edge and read up to 3 % low, which had narrowed the ramp's full scale against DC levels (R26).
 
-The SNDR comes from the error and noise model (murflash/model.py), which the model testbench (murflash/modelbench.py) runs once for every sample and corner. Each run simulates its own seed's DC thresholds (array and second-preamplifier sweep, latch bisection), a short T/H run with the array as its load, the settling of the array and second preamplifiers at the latch decision and .noise of one channel, and the model quantises a coherent 4096-point sine at 139.97 MHz, 0.5 dB below the corner's own full scale, with 1 ps rms jitter. The threshold errors of each sample (mismatch and settling) set most of the loss. At ss_hot sample 1, the worst run, a quantiser with the same end thresholds reads 31.27 dB, its own thresholds alone 29.90 dB, the T/H's gain and distortion alone 31.15 dB, and jitter, the comparator noise (0.43 to 0.52 mV rms at the array over the runs, an estimate from .noise) and the 4kTR ladder noise (under 0.08 mV) each cost under 0.02 dB (`python3 -m murflash.model blocks.json` on that run's block results). At tt without mismatch the testbench checks the model's thresholds against the clocked converter on transistors at 300 MS/s, one input level at a time, and every channel agrees within 0.10 LSB.
+The SNDR comes from the error and noise model (murflash/model.py), which the model testbench (murflash/modelbench.py) runs once for every sample and corner. Each run simulates its own seed's DC thresholds (array and second-preamplifier sweep, latch bisection), a short T/H run with the array as its load, the settling of the array and second preamplifiers at the latch decision and .noise of one channel, and the model quantises a coherent 4096-point sine at 139.97 MHz, 0.5 dB below the corner's own full scale, with 1 ps rms jitter. The threshold errors of each sample (mismatch and settling) set most of the loss. At ss_cold sample 3, the worst run, a quantiser with the same end thresholds reads 31.50 dB, its own thresholds alone 31.00 dB, the T/H's gain and distortion alone 31.26 dB, and jitter, the comparator noise (0.35 to 0.47 mV rms at the array over the runs, an estimate from .noise) and the 4kTR ladder noise (under 0.08 mV) each cost under 0.01 dB (`python3 -m murflash.model blocks.json` on that run's block results). At tt without mismatch the testbench checks the model's thresholds against the clocked converter on transistors at 300 MS/s, one input level at a time, and every channel agrees within 0.10 LSB.
 
 The output latches are held reset by the bias's latch_reset line in power-down and until a replica tail unit on nbias carries about 70 % of its final current, so every code reads the power-down code 0 until the first right code. On entry pd sets latch_reset directly, and the bias's power-down switches take pd three slow inverters later, so the latches are reset before the tails fall and pd may rise at any phase of a running clock. The encoder's reset is asserted at once and released through two flops on clk_dig, so rst_n needs no timing from the chip.
 
-The converter's own full scale, from the end thresholds of the CI ramps (`ramp.full_scale_vpp`), is FS_TT Vpp at tt, FS_SSC Vpp at ss_cold, FS_SSH Vpp at ss_hot and FS_FFH Vpp at ff_hot, within 1.5 % of the model's full scale from each sample's DC thresholds. The ramp spans 2.10 V in 156 steps and 160 samples are read from it (the first two of each part hold the reset code and are left out), which gives about four samples a code, so each threshold is read to within about 0.12 LSB. The sine peaks at 1.0 V, slightly above full scale at tt, so that every code is reached.
+The converter's own full scale, from the end thresholds of the CI ramps (`ramp.full_scale_vpp`), is 1.84 Vpp at tt, 1.75 Vpp at ss_cold, 1.78 Vpp at ss_hot and 1.98 Vpp at ff_hot, within 2 % of the model's full scale from each mismatch sample's DC thresholds (1.72 to 1.76 Vpp at ss_cold). Before the decks read the input at the sources, the ramps put it at 1.68 Vpp at ss_cold and 1.74 Vpp at ss_hot. The ramp spans 2.10 V in 156 steps and 160 samples are read from it (the first two of each part hold the reset code and are left out), which gives about four samples a code, so each threshold is read to within about 0.12 LSB. The sine peaks at 1.0 V, slightly above full scale at tt, so that every code is reached.
 
 `make plots` draws the plots below, and the datasheet's, from the last full run. Each title names the corner and sample that it shows.
 
@@ -100,7 +103,7 @@ make ramp400     # ramps at 400 MS/s at ss_cold and ss_hot, into doc/ramp400.md
 ## Runs outside CI
 
 - Mismatch (doc/mismatch.md, `make mismatch`): over 100 seeds at ss_cold, with the array, ladder, preamp2 and latch simulated from their joined extractions, the worst DNL is 0.42 LSB and the worst INL 0.42 LSB, so all 100 meet the specification's limits. The record says "schematic" because signoff names a run after its schematic cells, and it also names the extractions that every sample's cells.spice holds.
-- Supplies apart (doc/supplies_apart.md, `make supplies`): with VDDA and VDDD at 1.62 and 1.98 V both ways, at ff_hot and ss_cold, every wake-up held the power-down code 0 until the code was right, woke within 26.7 to 40.0 ns and drew 3.46 and 7.35 uA in power-down at ff_hot. This record was committed in bee90f5, with the array drawn and the other blocks as schematics, and was not run again for the drawn quantiser or the new entry into power-down.
+- Supplies apart (doc/supplies_apart.md, `make supplies`, every quantiser block extracted, run on the state of 405181e): with VDDA and VDDD at 1.62 and 1.98 V both ways, at ff_hot and ss_cold, every wake-up holds the power-down code 0 until the code is right, wakes within 26.7 to 40.0 ns and reads no code after the entry other than 0 and the awake code. The power-down current is 3.46 uA at ff_hot with VDDA at 1.62 V, but the power-down deck with VDDA at 1.98 V and VDDD at 1.62 V found no operating point (timestep too small in ngspice's transient fallback), so that case is unmeasured and listed under op_transient_fallback in signoff/pending.
 - Crossed corners (doc/crossed_corners.md, `make crossed`): every block row held at the six crossings except tha_device_voltage (2.07 to 2.11 V wherever VDDA is 1.98 V at the slow corner) and tha_common_mode (31.6 mV at ss_cold_hv), both listed in signoff/pending. This record was also committed in bee90f5, before the quantiser was drawn, and was not run again.
 - 400 MS/s (doc/ramp400.md, `make ramp400`): the ramps at 2.5 ns read no missing code at ss_cold and ss_hot, and the encoder misses 2.5 ns by 0.373 ns at the slow Liberty corner (doc/encoder_slack.md), so the mode needs one more register stage in the encoder. The ramps were committed in 03cbaa4, before the quantiser was drawn, and were not run again.
 
@@ -128,27 +131,28 @@ Each drawn block has a planted layout slip that its LVS catches: an averaging re
 
 ## Testbenches
 
-Each ngspice run is one thread. Every simulation runs with the KLU solver and without gmin stepping, and with device bypass unless its deck turns it off (signoff/murflash.toml): bypass ran a 30 ns converter transient three times faster with the same time points and codes. The ramp decks, the model's clocked check and its T/H and settling decks turn bypass off, because it moved the ramp's last threshold at ss_hot and the T/H's fitted terms (the clocked check at tt read the same 0.10 LSB without it, outside CI, for 14 % more CPU), and every deck takes a hundred source steps to its operating point, as ten left the tt ramp's second part and a model T/H deck at ss_cold in ngspice's transient operating point (doc/notes.md). Where source stepping still fails, the transient operating point starts from a .nodeset of the bias's running values in cells/bias.spice, without which a T/H deck with the drawn latches stalled there for over 20 minutes. The model's .noise deck uses the sparse solver, which .noise needs. Wherever the encoder runs in d_cosim, ngspice sets trtol to 1, as it does beside any XSPICE device, and the converter decks keep that: trtol 3 ran a ramp about 22 % faster but moved codes at code edges. Each converter run holds about 1.3 GB. The minutes below are those of the CI rehearsal of b55a28f on this machine (8 cores of an Intel Xeon at 2.0 GHz, 23 GB), taken from the first and last file that signoff wrote in each run's folder (`python3 scripts/bench_minutes.py build/signoff/murflash`), so they are wall minutes under load. The ramp, the sine and the model's clocked check run as two parts side by side, so up to 13 ngspice runs share the 8 cores for the first 20 minutes. The ramp, sine and model commands print the CPU time of their ngspice runs (`cpu_minutes`), which the last column gives for them; for the other benches it gives the wall minutes.
+Each ngspice run is one thread. Every simulation runs with the KLU solver and without gmin stepping, and with device bypass unless its deck turns it off (signoff/murflash.toml): bypass ran a 30 ns converter transient three times faster with the same time points and codes. The ramp decks, the model's clocked check and its T/H and settling decks turn bypass off, because it moved the ramp's last threshold at ss_hot and the T/H's fitted terms (the clocked check at tt read the same 0.10 LSB without it, outside CI, for 14 % more CPU), and every deck takes a hundred source steps to its operating point, as ten left the tt ramp's second part and a model T/H deck at ss_cold in ngspice's transient operating point (doc/notes.md). Where source stepping still fails, the transient operating point starts from a .nodeset of the bias's running values in cells/bias.spice, without which a T/H deck with the drawn latches stalled there for over 20 minutes. The model's .noise deck uses the sparse solver, which .noise needs. Wherever the encoder runs in d_cosim, ngspice sets trtol to 1, as it does beside any XSPICE device, and the converter decks keep that: trtol 3 ran a ramp about 22 % faster but moved codes at code edges. Each converter run holds about 1.3 GB. The minutes below are those of the CI rehearsal of 405181e on this machine (8 cores of an Intel Xeon at 2.0 GHz, 23 GB), taken from the first and last file that signoff wrote in each run's folder (`python3 scripts/bench_minutes.py build/signoff/murflash`), so they are wall minutes under load. The ramp, the sine and the model's clocked check run as two parts side by side, so up to 13 ngspice runs share the 8 cores for the first 20 minutes. The ramp, sine and model commands print the CPU time of their ngspice runs (`cpu_minutes`), which the last column gives for them; for the other benches it gives the wall minutes.
 
 | testbench | rows | runs | wall minutes a run | CPU minutes |
 |---|---|---|---|---|
-| ramp | ramp_codes_typical, no_missing_code, ramp_code_error, ramp_inl_fit | 4 corners x 2 parts | 20.1 to 22.0 | 102 (24.5 to 25.9 a corner) |
-| model | sndr, sndr_stretch, model_thresholds | 4 corners x 6 samples, and tt without mismatch | 1.4 to 9.3 (9.3 with the clocked check) | 43 (1.0 to 1.4 a sample, 14.7 for the run with the clocked check) |
-| sine | sine_codes_typical | tt, 2 parts | 15.8 to 16.2 | 19 |
-| thresholds | dnl, inl | 4 corners x 6 samples | 0.6 to 1.0 | 18 or less |
-| wakeup | wakeup, wakeup_final_code, wakeup_stray_codes | 4 corners | 3.5 to 3.7 | 14 or less |
-| psr | psr | 4 corners x 6 samples | 0.1 to 0.7 | 9 or less |
-| tha | tha_common_mode, tha_hd3, tha_step_settling, tha_device_voltage | 4 corners | 1.5 to 2.4 | 7 or less |
-| flow | encoder_setup_slack, encoder_hold_slack, encoder_route | once | 3.4 | 3 |
-| power | power | tt | 3.3 | 3 or less |
-| powerdown | powerdown_current | ff_hot | 1.2 | 1 or less |
-| bias | bias_startup_release, bias_startup_ramp, bias_tail_current_* | 4 corners x 7 runs | under 0.1 | 1 |
-| latch, clockgen, lshift | latch_decisions, clock_sampling_order, clock_hold_close, clock_hold_release, lshift_delay_apart | 4, 4 and 2 runs | 0.1 or less | under 1 |
-| encoder | encoder_bench, encoder_reset | once | 0.4 | under 1 |
-| all | | 133 runs | | 222 or less |
-| array_dc (signoff/array.toml) | array_gain, array_edge_error, with DRC, LVS and extraction | 4 corners | | the whole configuration beside the converter's (DRC 30 s, LVS 15 s, extraction 14 s, rows 135 s, planted fault 27 s) |
+| ramp | ramp_codes_typical, no_missing_code, ramp_code_error, ramp_inl_fit | 4 corners x 2 parts | 18.4 to 19.3 | 93 (22 to 24 a corner) |
+| model | sndr, sndr_stretch, model_thresholds | 4 corners x 6 samples, and tt without mismatch | 1.3 to 8.6 (8.6 with the clocked check) | 43 (1.0 to 1.3 a sample, 14.5 for the run with the clocked check) |
+| sine | sine_codes_typical | tt, 2 parts | 14.6 to 14.8 | 18 |
+| tha | tha_common_mode, tha_hd3, tha_step_settling, tha_device_voltage, latch_track_margin | 4 corners | 6.3 to 7.1 | 27 or less |
+| thresholds | dnl, inl | 4 corners x 6 samples | 0.7 to 1.0 | 20 or less |
+| wakeup | wakeup, wakeup_final_code, wakeup_stray_codes, wakeup_entry_codes | 4 corners | 3.5 to 3.8 | 15 or less |
+| clockgen | clock_sampling_order, clock_hold_after_bottom, clock_hold_release | 4 corners | 1.5 to 1.8 | 6 or less |
+| psr | psr | 4 corners x 6 samples | 0.1 to 0.2 | 4 or less |
+| power | power | tt | 2.7 | 3 or less |
+| flow | encoder_setup_slack, encoder_hold_slack, encoder_route | once | 2.6 | 3 |
+| powerdown | powerdown_current | ff_hot | 1.5 | 2 or less |
+| bias | bias_startup_release, bias_startup_ramp, bias_tail_current_*, bias_entry_reset_lead | 4 corners x 7 runs | under 0.1 | 1 |
+| latch, lshift | latch_decisions, lshift_delay_apart | 4 and 2 runs | 0.1 or less | under 1 |
+| encoder | encoder_bench, encoder_reset | once | 0.3 | under 1 |
+| all | | 133 runs | | 313 or less |
+| drawn blocks (signoff/array.toml, ladder, preamp2, latch, lshift) | each block's own rows, with DRC, LVS, extraction and its planted fault | 4 corners each | | beside the converter's configuration; the array's takes longest (DRC 53 s, rows 177 s) |
 
-The whole CI rehearsal of b55a28f took 2241 s (37 minutes) on this machine's 8 cores, within the budget of 50 minutes and over the aim of 30. The runs of the rows took 1744 s, set by the four ramps and then by the model's clocked check, and the three planted faults took 425 s, because signoff gives each fault a third of the cores and the T/H fault reruns the 24 model samples two at a time, each with its independent decks side by side. The CI run of the previous submission (ada94ae) stopped at its limit of 120 minutes, because the tt ramp's second part stalled in ngspice's transient operating point (doc/notes.md). The aim is listed in signoff/pending.
+The whole CI rehearsal of 405181e took 2205 s (37 minutes) on this machine's 8 cores, within the budget of 50 minutes and over the aim of 30. signoff runs the command benches (ramp, sine, model, thresholds) first, for about 22 minutes, and then the decks, of which the T/H testbench with its 31 latches and level shifters is the longest, and the three planted faults of the converter took 330 s. The rehearsal of b368f6f, before the bias carried its nodeset, stalled in the T/H deck at tt for over 20 minutes (doc/notes.md). The aim is listed in signoff/pending.
 
 ## Ports
 
