@@ -180,7 +180,7 @@ The model landing was read the same way, from the model and its testbench, the l
    * - R24
      - On entering power-down at ss_cold nbias fell within 0.3 ns of pd, but latch_reset rose only 1.3 to 1.4 ns later, through three inverting stages and the slow XMr3. A clk_latch edge in that gap found every preamp2 output rising to VDDA and the output latches held what they decided until the reset came. No stray code was read only because the reset also came before the encoder registered the decision.
      - medium
-     - pd sets latch_reset directly, through a NAND of ready and pdb, and the power-down switches of the bias take pd three slow inverters later, so the reset is up 0.24 to 0.37 ns before the tails have lost a tenth of their current (bias testbench, schematic, every corner). The datasheet states that pd may change at any phase of a running clock.
+     - pd sets latch_reset directly, through a NAND of ready and pdb, and the power-down switches of the bias take pd three slow inverters later, so the reset is up 0.24 to 0.38 ns before the tails have lost a tenth of their current (bias testbench, schematic, every corner). The datasheet states that pd may change at any phase of a running clock.
      - wakeup bench, row ``wakeup_entry_codes`` (pd rises again 0.6 ns before a rising clock edge; codes after it that are neither the power-down code nor within one code of the code before it, 0 at every corner, with measurement tests); bias bench, row ``bias_entry_reset_lead``
    * - R25
      - ``clock_hold_close`` timed gb against g2n at half VDDA, two inverter delays that hold whatever the design does, and the latch's decision against the start of track had no row. The clockgen and T/H testbenches loaded clk_latch with the latch sizes of an earlier version.

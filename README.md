@@ -25,12 +25,12 @@ Figures from `signoff run signoff/murflash.toml` through `.ci/run` on a clean cl
 | inl | 0.6 LSB | 0.37 LSB | ss_cold sample 2 | extracted quantiser | CI |
 | sndr | 27 dB min | 30.49 dB (30.49 to 31.15 over the 24 samples) | ss_cold sample 3 | model, parameters from same-corner block runs of each sample, comparator noise an estimate | CI |
 | model_thresholds | 0.15 LSB | 0.10 LSB (bins of 0.05 LSB) | tt | model against the clocked converter, extracted quantiser | CI |
-| psr | 40 dB min | 67.3 dB | ff_hot sample 5 | extracted array and preamp2, AC | CI |
+| psr | 40 dB min | 67.3 dB | ss_cold sample 2 | extracted array and preamp2, AC | CI |
 | wakeup | 100 ns | 43.3 ns | ss_hot | extracted quantiser | CI |
 | powerdown_current | 10 uA | 7.44 uA | ff_hot | extracted quantiser, encoder cells | CI |
 | power | 40 mW | 24.8 mW (VDDA 22.5) | tt | extracted quantiser, encoder cells | CI |
-| bias_startup_release | 100 ns | 45.8 ns | ss_cold sample 4 | schematic | CI |
-| bias_startup_ramp | 0.99 min | 0.999 | ss_cold | schematic | CI |
+| bias_startup_release | 100 ns | 43.3 ns | ss_cold | schematic | CI |
+| bias_startup_ramp | 0.99 min | 0.9995 | ss_cold | schematic | CI |
 | encoder_bench (failures) | 0 | 0 | | RTL with reset synchroniser, Verilator | CI |
 | encoder_reset (unknown bits) | 0 | 0 | | RTL with reset synchroniser, Icarus | CI |
 | encoder_setup_slack | 0 ns min | +0.457 ns | ss_n40C_1v60, 5 % derate | routed netlist | CI |
@@ -48,7 +48,7 @@ The design's own rows, held at every corner:
 | wakeup_final_code | 1 code | 0 | every corner |
 | wakeup_stray_codes | 0 codes | 0 | every corner |
 | wakeup_entry_codes | 0 codes | 0 | every corner |
-| bias_entry_reset_lead (reset up before the tails lose a tenth) | 0 ps min | 230 ps | ss_hot sample 2 |
+| bias_entry_reset_lead (reset up before the tails lose a tenth) | 0 ps min | 240 ps (240 to 380 over the corners) | tt |
 | tha_common_mode | 30 mV | 17.5 mV | ss_cold |
 | tha_hd3 | -40 dBc | -44.8 dBc | ss_cold, 136 MHz through 50 ohm |
 | tha_step_settling | 0.1 LSB | 0.096 LSB | ss_hot |
@@ -58,7 +58,7 @@ The design's own rows, held at every corner:
 | clock_hold_release (g2n after gb and ck) | 100 to 500 ps | 181 to 298 ps | ff_hot, ss_cold |
 | latch_track_margin (regeneration before the next track reverses the input) | 0 ps min | -381 ps (tt -109, ss_cold +119, ff_hot +146), missed, open with two recorded attempts | ss_hot |
 | lshift_delay_apart | 400 ps | 271 ps | ss_cold |
-| bias_tail_current_* (six samples, each corner's own window) | within 10 % | 85.2 to 89.5 uA at tt, 61.1 to 64.7 at ss_cold, 78.9 to 82.5 at ss_hot, 122.7 to 127.9 at ff_hot | each corner |
+| bias_tail_current_* (six samples, each corner's own window) | within 10 % | 85.3 to 89.6 uA at tt, 61.1 to 64.7 at ss_cold, 78.9 to 82.5 at ss_hot, 122.6 to 127.9 at ff_hot | each corner |
 | latch_decisions | 0 | 0 | every corner |
 
 The ramp decks run without ngspice's device bypass, which moved the last threshold of the ss_hot ramp in an earlier rehearsal. Every converter deck reads its input at the sources, ahead of the 50 ohm resistors, because at the slow corners the pins have not recovered from the track start's kickback by the sampling edge and read up to 3 % low, which had narrowed the ramp's full scale against DC levels (R26).

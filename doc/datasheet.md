@@ -59,7 +59,7 @@ Each track phase starts from a zero difference, because the hold switch, which s
 
 ### Power-down, wake-up and reset
 
-With pd high every tail is off and every output latch is held reset, and the code reads 0. pd may rise or fall at any phase of clk, with the clock running. On entry pd sets the latch reset directly, 0.24 to 0.37 ns before the tails have lost a tenth of their current (bias testbench, every corner, schematic), so no latch decides on falling tails. The samples decided after pd rises read 0, and the ones before it read their own codes; the wake-up testbench enters power-down 0.6 ns before a rising clock edge and reads no other code at any corner (row wakeup_entry_codes). The clock should then be stopped low, as the power-down current is specified that way, and restarted before or after pd falls. After pd falls, the bias holds the latches reset until a replica tail carries about 70 % of its final current, so the code stays at 0 until it is right. The row wakeup_stray_codes holds this at every corner, and the record of runs with VDDA and VDDD at opposite ends of their range (`make supplies`, at ff_hot and ss_cold) found no stray code either.
+With pd high every tail is off and every output latch is held reset, and the code reads 0. pd may rise or fall at any phase of clk, with the clock running. On entry pd sets the latch reset directly, 0.24 to 0.38 ns before the tails have lost a tenth of their current (bias testbench, every corner, schematic), so no latch decides on falling tails. The samples decided after pd rises read 0, and the ones before it read their own codes; the wake-up testbench enters power-down 0.6 ns before a rising clock edge and reads no other code at any corner (row wakeup_entry_codes). The clock should then be stopped low, as the power-down current is specified that way, and restarted before or after pd falls. After pd falls, the bias holds the latches reset until a replica tail carries about 70 % of its final current, so the code stays at 0 until it is right. The row wakeup_stray_codes holds this at every corner, and the record of runs with VDDA and VDDD at opposite ends of their range (`make supplies`, at ff_hot and ss_cold) found no stray code either.
 
 rst_n clears every encoder register at once. Its release passes through two flops on clk_dig (the inverse of clk), so rst_n needs no timing from the chip. The registers leave reset on the second rising edge of clk_dig after rst_n rises, the input register first samples t on the third, and the code of that sample appears two edges later.
 
