@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from murflash import measure, parts, spectrum, thresholds
+from murflash.tha import read_subcircuits_text
 
 CHANNELS = thresholds.CHANNELS
 LSB = thresholds.LSB
@@ -336,17 +337,11 @@ def noise_deck(header, netlist, level, channel=NOISE_CHANNEL):
 def latch_input_device(text):
     """Instance name, as ngspice writes it, of the latch's input nfet on inp: XMinp in the schematic, a
     number in an extraction, found by its gate on the port inp."""
-    inside, found = False, []
-    for line in text.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == "latch"
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside and words[0][0] in "Xx" and len(words) > 5 and words[2] == "inp" and "nfet" in words[5]:
-            found.append(words[0].lower())
+    cells = read_subcircuits_text(text)
+    if "latch" not in cells:
+        raise BenchError("the netlist has no subcircuit latch")
+    _, body = cells["latch"]
+    found = [words[0] for words in body if len(words) > 5 and words[2] == "inp" and "nfet" in words[5]]
     if len(found) != 1:
         raise BenchError(f"the latch has {len(found)} nfets with their gate on inp, not one")
     return found[0]
