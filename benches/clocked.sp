@@ -31,8 +31,7 @@ Rinp inp vinp 50
 Rinn inn vinn 50
 
 * Without device bypass, as in the ramp: at tt the worst channel stays in the 0.10 LSB bin either way, for 14 % more CPU.
-* A hundred source steps, as in the ramp, whose operating point at zero input ten steps did not find.
-.options bypass=0 srcsteps=100
+.options bypass=0
 .tran 100p {stop}
 
 .control

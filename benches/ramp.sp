@@ -32,9 +32,7 @@ Rinp inp vinp 50
 Rinn inn vinn 50
 
 * Device bypass moved the best-fit INL of this ramp at ss_hot from 0.18 to 0.36 LSB, so it is off here.
-* Without bypass, ten source steps failed at tt with the second part's input at zero, and the transient
-* operating point that followed had not ended after 30 minutes; a hundred steps find it.
-.options bypass=0 srcsteps=100
+.options bypass=0
 .tran 100p {stop}
 
 * The input is read at the sources, ahead of the 50 ohm resistors. At the pins the
