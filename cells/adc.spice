@@ -4,8 +4,8 @@
 + t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 clk_dig vdda vddd vss
 
 * CLOCKS AND POWER-DOWN
-* The bias holds the latches reset until the tails are up, so the codes stay
-* at the power-down code while the converter wakes.
+* After pd falls the bias holds the latches reset until the tails are up, so
+* the codes stay at the power-down code while the converter wakes.
 Xclock clk phi1 phi1e clk_latch clk_dig_a vdda vss clockgen
 Xlsclk clk_dig_a clk_dig vdda vddd vss lshift
 Xlspd pd pd_a vddd vdda vss lshift

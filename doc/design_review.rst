@@ -192,3 +192,8 @@ The model landing was read the same way, from the model and its testbench, the l
      - medium
      - The ramp read the input at the pins, behind the 50 ohm source resistors, at the sampling edge. Every track starts from a zero difference, so the pins dip at the start of track, and at the slow corners they have not recovered by the sampling edge. In the T/H testbench at ss_hot the pins read 2.7 % under the source at every held DC level. The converter decks now read the input at the sources, which is the level the converter settles to, as the model's clocked check always did. The model's own full scale now refers its end thresholds to the pins through the T/H's DC cubic and memory, not its linear gain alone.
      - pytest case on every converter deck (the input is read at the sources of the 50 ohm resistors, and the case fails on a deck that reads the pins); model tests of the full scale through the cubic; the datasheet's table of corners from the ramps
+   * - R27
+     - The documents said latch_reset holds the latches until the tails are up; at power-up with pd low through a fast supply ramp the bias can start late.
+     - low
+     - The datasheet states the pd sequence at power-up.
+     - no row; datasheet

@@ -9,7 +9,7 @@ The datasheet, doc/datasheet.md, gives the pins, the operating conditions, every
  vcm ---------^                                ^ 78 taps                                                  ^ clk_latch                                ^ clk_dig
  vrefh,vrefl --> [ ladder: two res_generic_po strings of 40 segments ]       array, ladder, preamp2, latch and LS drawn
  clk --> [ clockgen ] --> phi1, phi1e, clk_latch, clk_dig --LS--> VDDD
- pd --LS--> [ beta-multiplier bias, start-up, boost ] --> nbias to every tail; latch_reset holds every output latch reset in power-down and until the tails are up
+ pd --LS--> [ beta-multiplier bias, start-up, boost ] --> nbias to every tail; latch_reset holds every output latch reset in power-down and, after pd falls, until the tails are up
 ```
 
 ## Results

@@ -9,7 +9,7 @@ murflash is a 5-bit, 300 MS/s flash ADC hard macro on SKY130. It digitises the e
  vcm ---------^                                ^ 78 taps                                                  ^ clk_latch                                ^ clk_dig
  vrefh,vrefl --> [ ladder: two res_generic_po strings of 40 segments ]       array, ladder, preamp2, latch and LS drawn
  clk --> [ clockgen ] --> phi1, phi1e, clk_latch, clk_dig --LS--> VDDD
- pd --LS--> [ beta-multiplier bias, start-up, boost ] --> nbias to every tail; latch_reset holds every output latch reset in power-down and until the tails are up
+ pd --LS--> [ beta-multiplier bias, start-up, boost ] --> nbias to every tail; latch_reset holds every output latch reset in power-down and, after pd falls, until the tails are up
 ```
 
 The analog blocks run on VDDA and the encoder on VDDD. A level shifter (LS) moves each latch output and clk_dig from VDDA to VDDD, and pd from VDDD to VDDA. The quantiser is drawn: the array (436 x 41 um with its guard ring, 17,885 um2), the ladder along its bottom edge (454 x 70 um, 31,795 um2) and a column over each of the 31 channel outputs of preamp2 (11 x 29 um, 319 um2), latch (11 x 25.9 um, 285 um2) and level shifter (11 x 19.8 um, 218 um2), about 75,000 um2 together. The T/H, the clock generator, the bias and the encoder are not drawn yet, so the macro has no area figure yet.
@@ -59,7 +59,7 @@ Each track phase starts from a zero difference, because the hold switch, which s
 
 ### Power-down, wake-up and reset
 
-With pd high every tail is off and every output latch is held reset, and the code reads 0. pd may rise or fall at any phase of clk, with the clock running. On entry pd sets the latch reset directly, 0.24 to 0.38 ns before the tails have lost a tenth of their current (bias testbench, every corner, schematic), so no latch decides on falling tails. The samples decided after pd rises read 0, and the ones before it read their own codes; the wake-up testbench enters power-down 0.6 ns before a rising clock edge and reads no other code at any corner (row wakeup_entry_codes). The clock should then be stopped low, as the power-down current is specified that way, and restarted before or after pd falls. After pd falls, the bias holds the latches reset until a replica tail carries about 70 % of its final current, so the code stays at 0 until it is right. The row wakeup_stray_codes holds this at every corner, and the record of runs with VDDA and VDDD at opposite ends of their range (`make supplies`, at ff_hot and ss_cold) found no stray code either.
+With pd high every tail is off and every output latch is held reset, and the code reads 0. pd may rise or fall at any phase of clk, with the clock running. On entry pd sets the latch reset directly, 0.24 to 0.38 ns before the tails have lost a tenth of their current (bias testbench, every corner, schematic), so no latch decides on falling tails. The samples decided after pd rises read 0, and the ones before it read their own codes; the wake-up testbench enters power-down 0.6 ns before a rising clock edge and reads no other code at any corner (row wakeup_entry_codes). The clock should then be stopped low, as the power-down current is specified that way, and restarted before or after pd falls. After pd falls, the bias holds the latches reset until a replica tail carries about 70 % of its final current, so the code stays at 0 until it is right. The row wakeup_stray_codes holds this at every corner, and the record of runs with VDDA and VDDD at opposite ends of their range (`make supplies`, at ff_hot and ss_cold) found no stray code either. pd must be held high while VDDA and VDDD ramp up and released once they are up. With pd low through a fast supply ramp the bias can start late and release the latches before the tails are up, and the code then reads values other than 0 until the bias is up.
 
 rst_n clears every encoder register at once. Its release passes through two flops on clk_dig (the inverse of clk), so rst_n needs no timing from the chip. The registers leave reset on the second rising edge of clk_dig after rst_n rises, the input register first samples t on the third, and the code of that sample appears two edges later.
 
