@@ -60,9 +60,9 @@ XMn5 bsrc boost vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=3
 * The latches must not decide while the tails come up, because every preamp2
 * output then sits near VDDA and a StrongARM decides from its own memory. A
 * replica tail unit on nbias works against a pgate mirror of about 0.7 of its
-* final current, so after pd falls with the supplies up reset falls once the
-* tails carry about 70 % of theirs at every corner. In power-down XMr3 holds
-* rdet high with both mirrors off.
+* final current, so, after pd falls with the supplies up, reset falls once
+* the tails carry about 70 % of theirs at every corner. In power-down XMr3
+* holds rdet high with both mirrors off.
 * pd also sets reset directly, so that on entry the latches are reset before
 * XMq3 pulls the tails down.
 XMr1 rdet pgate vdda vdda sky130_fd_pr__pfet_01v8 w=11.5 l=1.2 ad=3.34 as=3.34 pd=23.58 ps=23.58 $ 0.69 to 0.76 of the replica's final current over corners
